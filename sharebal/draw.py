@@ -110,7 +110,7 @@ def contacts(cell, box, kind):
     if kind == "diff":
         enc_x, enc_y = tech.DIFF_ENC_LICON, tech.DIFF_ENC_LICON_END
     elif kind == "tap":
-        enc_x, enc_y = tech.DIFF_ENC_LICON, tech.DIFF_ENC_LICON_END
+        enc_x, enc_y = tech.DIFF_ENC_LICON, tech.TAP_ENC_LICON
     elif kind == "poly":
         enc_x, enc_y = tech.POLY_ENC_LICON, tech.POLY_ENC_LICON_END
     else:

@@ -65,11 +65,12 @@ def rect(cell, spec, box):
 
 
 def _fit(length, size, space, enclosure):
-    """Cuts of `size` at `space` that fit in `length` with `enclosure` each end."""
-    room = length - 2 * enclosure
-    if room < size - 1e-9:
+    """Cuts of `size` at `space` that fit in `length` with `enclosure` each end (integer dbu arithmetic)."""
+    room = round((length - 2 * enclosure) / tech.DBU)
+    size_i, pitch_i = round(size / tech.DBU), round((size + space) / tech.DBU)
+    if room < size_i:
         return 0
-    return int((room - size) // (size + space) + 1 + 1e-9)
+    return (room - size_i) // pitch_i + 1
 
 
 def cut_positions(box, size, space, enc_x, enc_y):

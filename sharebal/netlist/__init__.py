@@ -1,6 +1,6 @@
 """Schematic netlists from jinja2 templates (one template per primitive and block).
 
-Provides `render(name, **params)`: the template sharebal/netlist/NAME.spice.j2
+Provides `render(template, **params)`: the template sharebal/netlist/NAME.spice.j2
 (or a path) rendered with StrictUndefined, so a missing parameter fails with a
 message naming it and the template. Schematic text is never read off geometry.
 """
@@ -21,11 +21,11 @@ def _env(folder):
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(name, **params):
-    """Render template `name` (a file in this folder without .spice.j2, or a path)."""
-    path = Path(name)
+def render(template, **params):
+    """Render `template` (a file in this folder, named without .spice.j2, or a path)."""
+    path = Path(template)
     if path.suffix != ".j2":
-        path = HERE / f"{name}.spice.j2"
+        path = HERE / f"{template}.spice.j2"
     if not path.is_file():
         raise TemplateError(f"no netlist template {path}")
     try:

@@ -1,0 +1,44 @@
+# sharebal: the two commands are `make` (the main job) and `make test` (as CI runs it).
+PYTHON ?= python3
+# Cases that `make build` turns into build/gds/*.gds and build/spice/*.spice.
+CASES := blocks/sensor/ptat_core.py
+# Every configuration of a landed part; a missing one fails the tests (design review R-10).
+CONFIGS := signoff/sensor.toml
+# Time a stage: prints its minutes, keeps its exit status.
+TIMED = t0=$$(date +%s); $(1); rc=$$?; \
+	awk -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "stage $(2): %.1f min\n", s / 60 }'; exit $$rc
+
+.PHONY: all install build signoff test pytest signoff-all pending bench-speed clean
+
+all: install build signoff
+
+install:
+	@$(call TIMED,$(PYTHON) -m pip install -q -e ".[test]",install)
+
+build:
+	@$(call TIMED,$(PYTHON) -m sharebal.build $(CASES),build)
+
+signoff: build
+	@$(call TIMED,signoff run signoff/sensor.toml,signoff sensor)
+
+test: install pytest build signoff-all pending
+
+pytest:
+	@$(call TIMED,$(PYTHON) -m pytest -q,pytest)
+
+signoff-all: build
+	@for c in $(CONFIGS); do [ -f "$$c" ] || { echo "missing configuration $$c"; exit 1; }; done
+	@for c in $(CONFIGS); do \
+		t0=$$(date +%s); signoff run $$c; rc=$$?; \
+		awk -v s=$$(( $$(date +%s) - t0 )) -v c=$$c 'BEGIN { printf "stage signoff %s: %.1f min\n", c, s / 60 }'; \
+		[ $$rc -eq 0 ] || { echo "signoff run $$c exited $$rc"; exit $$rc; }; \
+	done
+
+pending:
+	@echo "open items (signoff/pending):"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true
+
+bench-speed:
+	$(PYTHON) blocks/sensor/benches/speed/run.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+# sharebal
+
+sharebal is a Python library of layout primitives for the SkyWater SKY130 process, drawn with
+klayout.db: devices (pfet_01v8 and nfet_01v8 multi-finger, pnp_05v5, taps), a p-tap guard ring, a
+ratioed current mirror with dummies and a common-centroid BJT array. Each primitive returns a Block
+with its cell, its labelled ports, its unit groups and its schematic from a jinja2 template. The
+library is proven by a resistor-less PTAT temperature sensor front end built on charge balancing
+and charge sharing (after "Low Voltage, Low Power, Compact, High Accuracy, High Precision PTAT
+Temperature Sensor for Deep Sub-micron CMOS systems"), for an SoC group that places it beside hot
+spots. Its first signed-off cell is `ptat_core`: the resistor-less reference, the 1:10 PMOS mirror
+and the Q1/Q2 pnp array.
+
+## The two commands
+
+    make         # installs what it needs, builds the cells into build/, runs `signoff run signoff/sensor.toml`
+    make test    # pytest, the build, `signoff run` on every configuration that exists, the open items printed
+
+`make bench-speed` times one 1000-cycle conversion of a stand-in netlist of the front end's size
+(docs/bench-speed.md). `python -m sharebal.build CASE.py` writes one case's GDS and SPICE.
+
+## Tools it needs
+
+Python 3.11 with klayout, jinja2 and numpy (installed by `make` from `pyproject.toml`); ngspice 45,
+Magic, Netgen and KLayout; the SKY130 kit under `$PDK_ROOT/sky130A`; and `signoff`, the sign-off
+command of this machine. `signoff run signoff/NAME.toml` judges what was built (DRC in the kit's
+KLayout deck and Magic's full rules, LVS with Magic and Netgen, extraction, the specification's
+rows). Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the list of open items, `signoff/pending`, which `make test` prints.
+
+## Layout of the project
+
+    sharebal/            tech, draw, block, devices/, primitives/, netlist/ (templates), build
+    blocks/sensor/       the sensor's cells (ptat_core), benches/
+    signoff/             sensor.toml, the specification (*.limits.toml, equal to the locked copies), pending
+    tests/               pytest; cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (patches)
+    docs/                review.md (the project's review table), bench-speed.md
+
+The specification is the limits files in `signoff/`; they are copies of the locked files and are
+never edited. GDS, waveforms and extraction output are never committed (`build/` is ignored).

@@ -167,3 +167,35 @@ def pin(cell, spec, box, name):
     text = db.Text(name, db.Trans(db.Point(tech.dbu(tech.snap(box.cx)), tech.dbu(tech.snap(box.cy)))))
     cell.shapes(layer(ly, tech.LABEL[spec])).insert(text)
     return box
+
+
+def wire(cell, spec, points, width_um):
+    """An orthogonal wire of width_um on layer spec through points [(x, y), ...] (um).
+
+    Each segment is a rectangle that reaches half a width past its ends, so
+    corners close. Refuses a diagonal segment. Returns the Boxes.
+    """
+    half = round(width_um / 2, 6)
+    if not tech.on_grid(half):
+        raise ValueError(f"width_um {width_um}: half of it is off the grid")
+    boxes = []
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"diagonal wire segment ({x1}, {y1}) -> ({x2}, {y2})")
+        boxes.append(rect(cell, spec, Box(round(min(x1, x2) - half, 6), round(min(y1, y2) - half, 6),
+                                          round(max(x1, x2) + half, 6), round(max(y1, y2) + half, 6))))
+    return boxes
+
+
+def via12(cell, box):
+    """via cuts between met1 and met2 inside box (um), with both metals over the box.
+
+    Enclosures via.4a/via.5a (met1) and m2.4/m2.5 (met2). Returns the cuts.
+    """
+    v = tech.CUTS["via"]
+    e_all = max(v["enc_below"][0], v["enc_above"][0])
+    e_end = max(v["enc_below"][1], v["enc_above"][1])
+    ex, ey = (e_all, e_end) if box.w < box.h else (e_end, e_all)
+    rect(cell, tech.MET1, box)
+    rect(cell, tech.MET2, box)
+    return cut_array(cell, tech.VIA, box, v["size"], v["space"], ex, ey)

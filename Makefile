@@ -8,7 +8,7 @@ CONFIGS := signoff/sensor.toml
 TIMED = t0=$$(date +%s); $(1); rc=$$?; \
 	awk -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "stage $(2): %.1f min\n", s / 60 }'; exit $$rc
 
-.PHONY: all install build signoff test pytest signoff-all pending bench-speed clean
+.PHONY: all install build signoff test pytest signoff-all pending bench-speed pictures clean
 
 all: install build signoff
 
@@ -39,6 +39,12 @@ pending:
 
 bench-speed:
 	$(PYTHON) blocks/sensor/benches/speed/run.py
+
+# Pictures of each primitive's default for docs/primitives/ (generated files, committed).
+PICTURES := bjt_array mirror
+pictures:
+	@$(PYTHON) -m sharebal.build tests/cases/primitive_defaults.py
+	@for p in $(PICTURES); do $(PYTHON) -m sharebal.views.picture build/gds/$$p.gds docs/primitives/$$p.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -52,6 +52,12 @@ class Box:
     def dbox(self):
         return db.Box(tech.dbu(self.x1), tech.dbu(self.y1), tech.dbu(self.x2), tech.dbu(self.y2))
 
+    def transformed(self, trans):
+        """This box under a klayout.db.Trans (integer dbu, as Block.place returns it), as a Box in um."""
+        b = trans * self.dbox()
+        return Box(round(b.left * tech.DBU, 6), round(b.bottom * tech.DBU, 6),
+                   round(b.right * tech.DBU, 6), round(b.top * tech.DBU, 6))
+
 
 def layer(layout, spec):
     """Layer index of a (layer, datatype) pair in layout."""

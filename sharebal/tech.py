@@ -68,6 +68,7 @@ POLY_ENC_LICON = 0.05  # licon.8
 POLY_ENC_LICON_END = 0.08  # licon.8a (one direction)
 LICON_GATE_SPACE = 0.055  # licon.11 (diff licon to gate)
 POLY_LICON_DIFF_SPACE = 0.19  # licon.14
+POLY_LICON_PSDM_SPACE = 0.11  # licon.9 (poly licon to psdm)
 NPC_ENC_POLY_LICON = 0.10  # licon.15
 NPC_WIDTH = 0.27  # npc.1
 LI_WIDTH = 0.17  # li.1

@@ -1,0 +1,174 @@
+"""Thin-oxide MOSFETs of SKY130, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, drawn from the rules.
+
+Provides `geometry(kind, w_um, l_um, nf)` (the boxes of one device, um),
+`check(kind, w_um, l_um, nf)` (the parameters, refused with a message naming
+the one at fault), `um_text` (lengths in names and netlists) and
+`mos(kind, w_um, l_um, nf, name)`: a Block of one
+device with nf vertical poly gates side by side over one diffusion, source
+and drain regions alternating (region 0 is a source). Sources are joined on
+a met1 strap below the diffusion (port S), drains on a met1 strap above it
+(port D); the gates are joined by a poly bar above the diffusion, contacted
+along its length (licon, li) and brought to a met1 strap at the left (port
+G) beside the drain strap. The body is a contacted tap strip below the
+source strap (port B): an n-tap in the device's own n-well for "pfet", a
+p-tap for "nfet". Ports are met1, labelled in the device cell.
+
+Frame: the diffusion's lower left corner is (0, 0); x runs along the
+channel length, y along the width. w_um is the width of ONE finger; the
+schematic's w is the total width nf x w_um with nf fingers, which is what
+Magic extracts (nf devices of w_um) and netgen compares after it merges
+parallel fingers (signoff run --only lvs on a scratch configuration: an
+nfet of 2 fingers of 1 um written w=1 nf=2 failed, "W=1 in the schematic
+and W=2 in the layout"; written w=2 nf=2 it matched).
+The kit's ngspice models have no bin for l above 20.2 um (ngspice 45 on
+sky130.lib.spice: "could not find a valid modelname" at l = 20.25 um):
+a longer device is drawn and signed off, but cannot be simulated.
+"""
+
+from .. import draw, netlist, tech
+from ..block import Block
+from ..draw import Box
+from . import taps
+
+MODEL = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
+L_MAX_UM = 40.0  # um, the longest gate drawn (long triode devices); models stop at 20.2 um
+MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort bins (models_fet.spice)
+
+SD_WIDTH = 0.29  # um, contacted source/drain region: licon.1 0.17 + 2 x 0.06 (licon.11 0.055 to
+# each gate; licon.5c 0.06 at the diffusion's ends; poly.7 0.25 at the ends)
+STRIP_WIDTH = round(tech.MCON_SIZE + 2 * tech.MET1_ENC_MCON, 6)  # um, met1 over an S/D column: ct.1 + 2 x m1.4
+LI_PAST_DIFF = round(tech.LI_ENC_LICON_END - tech.DIFF_ENC_LICON_END, 6)  # um, S/D li past the diff: li.5 - licon.5c
+BAND_ABOVE_DIFF = round(LI_PAST_DIFF + tech.LI_SPACE, 6)  # um, gate/drain band (li and met1) above the diff: li.3
+BAND_HEIGHT = round(tech.MCON_SIZE + 2 * tech.MET1_ENC_MCON_END, 6)  # um, ct.1 + 2 x m1.5 (a via fits too)
+POLY_LICON_ABOVE_DIFF = round(tech.POLY_LICON_PSDM_SPACE + tech.IMPLANT_ENC_DIFF, 6)  # um, licon.9 + psd.5a
+STRAP_HEIGHT = BAND_HEIGHT  # um, the source strap below the diffusion
+TAP_WIDTH = 0.33  # um, body tap strip: licon.1 + 2 x licon.5a = 0.25, li.1, m1.4 across
+
+
+def um_text(x_um, point="."):
+    """A length in um as short text: 0.42 -> '0.42', 8.0 -> '8'; point="p" gives '0p42' (cell names)."""
+    return f"{x_um:.3f}".rstrip("0").rstrip(".").replace(".", point)
+
+
+def check(kind, w_um, l_um, nf):
+    """Refuse bad parameters with a ValueError naming the parameter; returns nothing."""
+    if kind not in MODEL:
+        raise ValueError(f"kind must be one of {sorted(MODEL)}, not {kind!r}")
+    for pname, value, least, most, rule in (("w_um", w_um, tech.MOS_WIDTH_MIN, None, "difftap.2"),
+                                             ("l_um", l_um, tech.POLY_WIDTH, L_MAX_UM, "poly.1a")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{pname} must be a number of um, not {value!r}")
+        if not tech.on_grid(value):
+            raise ValueError(f"{pname} {value} um is off the {tech.GRID} um grid")
+        if value < least - 1e-9:
+            raise ValueError(f"{pname} {value} um is below the least {least} um ({rule})")
+        if most is not None and value > most + 1e-9:
+            raise ValueError(f"{pname} {value} um is above the longest drawn, {most} um")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf must be a whole number of fingers >= 1, not {nf!r}")
+
+
+def geometry(kind, w_um, l_um, nf=1):
+    """The boxes (um, diffusion's lower left at 0, 0) of a device; see check() for the parameters.
+
+    Returns dict: diff, regions (nf + 1 S/D regions, even = source), gates
+    (nf poly gates with their end caps), poly_bar, band_y (y1, y2 of the
+    gate/drain band), g (the G strap), d (the D strap), s (the S strap),
+    columns (x1, x2 of the met1 column on each region), tap (the body strip), well (the
+    n-well, pfet only, else None), implant (diffusion implant), cell (all of it).
+    """
+    check(kind, w_um, l_um, nf)
+    w, l = float(w_um), float(l_um)
+    pitch = round(SD_WIDTH + l, 6)
+    length = round(nf * l + (nf + 1) * SD_WIDTH, 6)
+    diff = Box(0.0, 0.0, length, w)
+    regions = [Box(round(i * pitch, 6), 0.0, round(i * pitch + SD_WIDTH, 6), w) for i in range(nf + 1)]
+    band = (round(w + BAND_ABOVE_DIFF, 6), round(w + BAND_ABOVE_DIFF + BAND_HEIGHT, 6))
+    licon_y1 = round(w + POLY_LICON_ABOVE_DIFF, 6)
+    poly_bar = Box(0.0, round(licon_y1 - tech.POLY_ENC_LICON, 6),
+                   round(length - SD_WIDTH, 6), round(licon_y1 + tech.LICON_SIZE + tech.POLY_ENC_LICON, 6))
+    gates = [Box(round(SD_WIDTH + i * pitch, 6), -tech.POLY_ENDCAP, round(SD_WIDTH + i * pitch + l, 6), poly_bar.y2)
+             for i in range(nf)]
+    half = STRIP_WIDTH / 2
+    columns = [(round(r.cx - half, 6), round(r.cx + half, 6)) for r in regions]
+    s_strap_y2 = round(-LI_PAST_DIFF - tech.MET1_SPACE, 6)
+    s = Box(columns[0][0], round(s_strap_y2 - STRAP_HEIGHT, 6), columns[-1 - (nf % 2)][1], s_strap_y2)
+    d_cols = columns[1::2]
+    d = Box(d_cols[0][0], band[0], d_cols[-1][1], band[1])
+    g = Box(0.0, band[0], round(d_cols[0][0] - tech.MET1_SPACE, 6), band[1])
+    tap_y2 = round(s.y1 - tech.MET1_SPACE, 6)
+    tap = Box(0.0, round(tap_y2 - TAP_WIDTH, 6), length, tap_y2)
+    implant = diff.grow(tech.IMPLANT_ENC_DIFF)
+    well = None
+    if kind == "pfet":
+        well = Box(-tech.NWELL_ENC_PDIFF, round(tap.y1 - tech.NWELL_ENC_NTAP, 6),
+                   round(length + tech.NWELL_ENC_PDIFF, 6), round(w + tech.NWELL_ENC_PDIFF, 6))
+    outer = well or Box(implant.x1, round(tap.y1 - tech.IMPLANT_ENC_TAP, 6), implant.x2, implant.y2)
+    npc_y2 = round(licon_y1 + tech.LICON_SIZE + tech.NPC_ENC_POLY_LICON, 6)  # licon.15 over the poly contacts
+    cell = Box(outer.x1, outer.y1, outer.x2, max(band[1], poly_bar.y2, npc_y2))
+    return dict(diff=diff, regions=regions, gates=gates, poly_bar=poly_bar, band_y=band, g=g, d=d, s=s,
+                columns=columns, tap=tap, well=well, implant=implant, cell=cell)
+
+
+def mos(kind, w_um, l_um, nf=1, name=None):
+    """One thin-oxide MOSFET as a Block: kind "pfet" or "nfet", nf fingers of w_um x l_um (um).
+
+    w_um: width of one finger (>= 0.42 um, difftap.2); l_um: gate length
+    (0.15 um, poly.1a, to L_MAX_UM); both on the 5 nm grid; nf >= 1.
+    Ports S, D, G, B on met1. Subcircuit NAME D G S B with w = nf x w_um.
+    name defaults to e.g. pfet_w1_l8_nf1.
+    """
+    check(kind, w_um, l_um, nf)
+    g = geometry(kind, w_um, l_um, nf)
+    name = name or f"{kind}_w{um_text(w_um, 'p')}_l{um_text(l_um, 'p')}_nf{nf}"
+    text = netlist.render("mos", name=name, model=MODEL[kind], w_finger=um_text(w_um),
+                          w_total=um_text(nf * w_um), l=um_text(l_um), nf=nf)
+    blk = Block(name, text)
+    c = blk.cell
+    # diff and its implant (p+ for pfet, n+ for nfet); n-well for pfet
+    draw.rect(c, tech.DIFF, g["diff"])
+    draw.rect(c, tech.PSDM if kind == "pfet" else tech.NSDM, g["implant"])  # psd.5a / nsd.5a
+    if g["well"] is not None:
+        draw.rect(c, tech.NWELL, g["well"])  # difftap.8 round the diff, difftap.10 round the tap
+    # poly: gates with their end caps (poly.8) and the bar above that joins them
+    for gate in g["gates"]:
+        draw.rect(c, tech.POLY, gate)
+    draw.rect(c, tech.POLY, g["poly_bar"])
+    # licon, li: poly contacts along the bar under NPC (licon.15), li over them
+    cuts, _ = draw.contacts(c, g["poly_bar"], "poly")
+    hull = Box(min(k.x1 for k in cuts), min(k.y1 for k in cuts), max(k.x2 for k in cuts), max(k.y2 for k in cuts))
+    draw.rect(c, tech.NPC, hull.grow(tech.NPC_ENC_POLY_LICON))
+    # li, mcon, met1: gate strap at the left of the band (port G)
+    draw.stack(c, g["g"], top=tech.MET1)
+    # licon, li, mcon, met1: a column on every S/D region; sources down to the S strap, drains up to D
+    for i, region in enumerate(g["regions"]):
+        _, li = draw.contacts(c, region, "diff")
+        x1, x2 = g["columns"][i]
+        draw.stack(c, Box(x1, li.y1, x2, li.y2), top=tech.MET1)
+        if i % 2 == 0:
+            draw.rect(c, tech.MET1, Box(x1, g["s"].y1, x2, li.y2))  # met1, source column to the strap
+        else:
+            draw.rect(c, tech.MET1, Box(x1, li.y1, x2, g["d"].y2))  # met1, drain column to the strap
+    # body: n-tap (in the well) or p-tap strip with met1
+    if kind == "pfet":
+        taps.ntap(c, g["tap"], top=tech.MET1)
+    else:
+        taps.ptap(c, g["tap"], top=tech.MET1)
+    blk.add_port("S", tech.MET1, g["s"])
+    blk.add_port("D", tech.MET1, g["d"])
+    blk.add_port("G", tech.MET1, g["g"])
+    blk.add_port("B", tech.MET1, g["tap"])
+    return blk
+
+
+if __name__ == "__main__":
+    import sys
+
+    usage = "python -m sharebal.devices.mos KIND W_UM L_UM NF OUT.gds OUT.spice"
+    if len(sys.argv) != 7:
+        sys.exit(usage)
+    dev = mos(sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), int(sys.argv[4]))
+    dev.write_gds(sys.argv[5])
+    dev.write_spice(sys.argv[6])
+    b = dev.bbox()
+    print(f"{dev.name}: {b.w:.3f} x {b.h:.3f} um -> {sys.argv[5]}, {sys.argv[6]}")

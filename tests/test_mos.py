@@ -1,0 +1,102 @@
+"""The drawn MOSFET: gates read back from the written GDS, met1 nets and labels, template, parameters refused."""
+
+import klayout.db as db
+import pytest
+
+from sharebal import tech
+from sharebal.devices.mos import L_MAX_UM, geometry, mos
+
+
+def read_back(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
+
+    labels = {}
+    for s in top.shapes(ly.layer(*tech.LABEL[tech.MET1])).each():
+        if s.is_text():
+            labels[s.text.string] = db.Point(s.text.trans.disp.x, s.text.trans.disp.y)
+    return ly, region, labels
+
+
+@pytest.mark.parametrize("kind,w,l,nf", [("nfet", 1.0, 0.5, 2), ("pfet", 2.0, 1.0, 4), ("pfet", 0.5, 30.0, 1),
+                                         ("nfet", 0.42, 0.15, 3)])
+def test_gates_in_the_written_gds(tmp_path, kind, w, l, nf):
+    path = mos(kind, w, l, nf).write_gds(tmp_path / "m.gds")
+    ly, region, labels = read_back(path)
+    gates = region(tech.POLY) & region(tech.DIFF)
+    assert gates.count() == nf
+    for gate in gates.each():
+        b = gate.bbox()
+        assert (b.width() * ly.dbu, b.height() * ly.dbu) == pytest.approx((l, w), abs=1e-9)
+    implant = tech.PSDM if kind == "pfet" else tech.NSDM
+    assert (region(tech.DIFF) - region(implant)).is_empty()
+    if kind == "pfet":  # diff and n-tap inside one n-well
+        assert region(tech.NWELL).count() == 1
+        assert (region(tech.DIFF) - region(tech.NWELL)).is_empty()
+        assert (region(tech.TAP) - region(tech.NWELL)).is_empty()
+        assert (region(tech.TAP) & region(tech.NSDM)).count() == 1
+    else:
+        assert region(tech.NWELL).is_empty()
+        assert (region(tech.TAP) & region(tech.PSDM)).count() == 1
+    assert set(labels) == {"S", "D", "G", "B"}
+
+
+@pytest.mark.parametrize("nf", [1, 2, 3, 4])
+def test_met1_is_four_nets_each_with_one_label(tmp_path, nf):
+    """Sources on one strap, drains on another, gates and body apart: four met1 islands, one port each."""
+    ly, region, labels = read_back(mos("pfet", 1.0, 0.5, nf).write_gds(tmp_path / "m.gds"))
+    islands = list(region(tech.MET1).each())
+    assert len(islands) == 4
+    holders = {name: [k for k, p in enumerate(islands) if p.inside(at)] for name, at in labels.items()}
+    assert all(len(h) == 1 for h in holders.values()), holders
+    assert len({h[0] for h in holders.values()}) == 4  # each label on its own island
+
+
+@pytest.mark.parametrize("nf", [1, 2, 3])
+def test_sources_and_drains_alternate(nf):
+    g = geometry("nfet", 1.0, 0.5, nf)
+    s, d = g["s"], g["d"]
+    for i, (x1, x2) in enumerate(g["columns"]):
+        strap = s if i % 2 == 0 else d  # region 0 is a source
+        assert strap.x1 <= x1 and x2 <= strap.x2
+    assert len(g["columns"]) == nf + 1
+
+
+def test_template_writes_total_width_and_fingers():
+    text = mos("pfet", 2.0, 1.0, 4).spice()
+    assert ".subckt pfet_w2_l1_nf4 D G S B" in text
+    assert "X1 D G S B sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=4" in text
+    assert "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1" in mos("nfet", 0.42, 0.15).spice()
+    assert mos("nfet", 1.0, 1.0, name="mn1").name == "mn1"
+
+
+@pytest.mark.parametrize("w,l", [(0.42, 0.15), (0.42, L_MAX_UM), (0.425, 0.155)])
+def test_limits_themselves_are_drawn(w, l):
+    assert mos("nfet", w, l).bbox().w > l
+
+
+@pytest.mark.parametrize("args,param", [
+    (("nfet", 0.415, 0.5), "w_um"),  # just under difftap.2
+    (("pfet", 1.0, 0.145), "l_um"),  # just under poly.1a
+    (("pfet", 1.0, L_MAX_UM + 0.005), "l_um"),  # just past the longest drawn
+    (("nfet", 0.4225, 0.5), "w_um"),  # off the 5 nm grid
+    (("nfet", 1.0, 0.152), "l_um"),
+    (("nfet", None, 0.5), "w_um"),  # missing
+    (("nfet", "1", 0.5), "w_um"),  # garbled
+    (("nfet", 1.0, True), "l_um"),
+    (("nmos", 1.0, 0.5), "kind"),
+    ((None, 1.0, 0.5), "kind"),
+])
+def test_bad_parameters_are_refused_by_name(args, param):
+    with pytest.raises(ValueError, match=f"^{param}"):
+        mos(*args)
+
+
+@pytest.mark.parametrize("nf", [0, -1, 1.5, True, "2", None])
+def test_bad_finger_count_is_refused(nf):
+    with pytest.raises(ValueError, match="^nf"):
+        mos("pfet", 1.0, 0.5, nf)

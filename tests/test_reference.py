@@ -1,0 +1,57 @@
+"""The current reference (sharebal.primitives.reference): parameters refused, schematic, ports in the GDS."""
+
+import re
+
+import klayout.db as db
+import pytest
+
+from sharebal import tech
+from sharebal.primitives.reference import devices, reference
+
+
+def test_schematic_chain_and_p2():
+    text = reference().spice()
+    body = text[text.index(".subckt bias "):]
+    # P2 is k units of the mirror's unit, written as m devices of the unit's width (as extracted)
+    assert "XP2 N G X VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=8" in body
+    # the triode chain runs VDD -> R1 -> X, every gate on VSS
+    assert "XR1 R1 VSS VDD VDD" in body and "XR2 X VSS R1 VDD" in body
+    # start-up: the switch pulls G (the diode's gate) down from RI
+    assert "XS G RI VSS VSS" in body
+    assert re.search(r"^Xmir VDD G OUT1 OUT2 bias_mirror$", body, re.M)
+
+
+def test_p2_fingers_add_up_to_k():
+    for k in (2, 4, 5, 8, 9):
+        p2 = [d for d in devices(k=k) if d.name.startswith("P2")]
+        assert sum(d.nf for d in p2) == k
+        assert {d.w_um for d in p2} == {1.0}
+
+
+@pytest.mark.parametrize("kwargs,name", [
+    (dict(k=1), "k"),
+    (dict(k=2.5), "k"),
+    (dict(k_out2=0), "k_out2"),
+    (dict(n_r=0), "n_r"),
+    (dict(m_inv=True), "m_inv"),
+    (dict(l_r=20.25), "l_r"),  # just past the models' 20.2 um
+    (dict(l_ip=20.25), "l_ip"),
+])
+def test_bad_parameters_refused(kwargs, name):
+    with pytest.raises(ValueError, match=rf"^{name}\b"):
+        reference(**kwargs)
+
+
+def test_longest_modelled_chain_device_is_drawn():
+    assert "l=20.2" in reference(l_r=20.2).spice()
+
+
+def test_ports_labelled_in_the_written_gds(tmp_path):
+    path = reference().write_gds(tmp_path / "bias.gds")
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    labels = set()
+    for spec in (tech.MET1, tech.MET2):
+        labels |= {s.text.string for s in top.shapes(ly.layer(*tech.LABEL[spec])).each() if s.is_text()}
+    assert labels == {"VDD", "VSS", "OUT1", "OUT2"}

@@ -1,0 +1,10 @@
+# Pictures of the primitives
+
+Each PNG here is a generated file: `make pictures` draws it from the primitive's default GDS in
+build/gds/ with `python -m sharebal.views.picture` (KLayout's layout view with the kit's layer
+colours). They are remade by that command and are not edited by hand.
+
+| picture | primitive | drawn from |
+|---|---|---|
+| bjt_array.png | `sharebal.primitives.bjt_array.bjt_array()`: 4 x 4 pnp_05v5 W3p40L3p40, Q1 and Q2 in the centre, twelve dummies, p-tap guard ring | build/gds/bjt_array.gds |
+| mirror.png | `sharebal.primitives.mirror.mirror()`: the sensing core's 1:1:10 PMOS mirror with dummies | build/gds/mirror.gds |

@@ -62,8 +62,8 @@ def test_port_names_follow_the_mapping():
     assert "XI G G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 m=2" in m.spice()
 
 
-def test_fingers_give_the_unit_total_width():
-    assert "w=4 l=1 nf=2 m=2" in mirror("DBAIBD", w_um=2.0, l_um=1.0, nf=2).spice()
+def test_fingers_written_as_devices_of_the_finger_width():
+    assert "w=2 l=1 nf=1 m=4" in mirror("DBAIBD", w_um=2.0, l_um=1.0, nf=2).spice()
 
 
 @pytest.mark.parametrize("pattern,offender", [

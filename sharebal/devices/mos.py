@@ -15,11 +15,12 @@ p-tap for "nfet". Ports are met1, labelled in the device cell.
 
 Frame: the diffusion's lower left corner is (0, 0); x runs along the
 channel length, y along the width. w_um is the width of ONE finger; the
-schematic's w is the total width nf x w_um with nf fingers, which is what
-Magic extracts (nf devices of w_um) and netgen compares after it merges
-parallel fingers (signoff run --only lvs on a scratch configuration: an
-nfet of 2 fingers of 1 um written w=1 nf=2 failed, "W=1 in the schematic
-and W=2 in the layout"; written w=2 nf=2 it matched).
+schematic writes the fingers as m = nf devices of w_um, which is what
+Magic extracts (nf devices of w_um) and what the kit's model bins take:
+written as the total width with nf, ngspice simulates another device
+(tt, a pfet at VSG 1.1 V: 0.567 uA as w=8 nf=8, 0.772 uA as w=1 m=8).
+netgen merges the parallel fingers on both sides (signoff run --only lvs
+on a scratch configuration of 12 devices and mirrors up to 8 fingers).
 The kit's ngspice models have no bin for l above 20.2 um (ngspice 45 on
 sky130.lib.spice: "could not find a valid modelname" at l = 20.25 um):
 a longer device is drawn and signed off, but cannot be simulated.
@@ -115,7 +116,7 @@ def mos(kind, w_um, l_um, nf=1, name=None):
 
     w_um: width of one finger (>= 0.42 um, difftap.2); l_um: gate length
     (0.15 um, poly.1a, to L_MAX_UM); both on the 5 nm grid; nf >= 1.
-    Ports S, D, G, B on met1. Subcircuit NAME D G S B with w = nf x w_um.
+    Ports S, D, G, B on met1. Subcircuit NAME D G S B: m = nf devices of w_um.
     name defaults to e.g. pfet_w1_l8_nf1.
     """
     check(kind, w_um, l_um, nf)

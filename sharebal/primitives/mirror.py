@@ -86,8 +86,7 @@ def mirror(pattern=None, w_um=1.0, l_um=8.0, nf=1, ports=None, name="mirror"):
     letters = [ch for ch, _, _ in pattern.cells()]
     counts = {k: letters.count(k) for k in set(letters)}
     text = netlist.render("mirror", name=name, pattern=" ".join(letters), model=mosdev.MODEL["pfet"],
-                          w_unit=mosdev.um_text(nf * w_um), l=mosdev.um_text(l_um),
-                          w_finger=mosdev.um_text(w_um), nf_unit=nf, in_port=ports[DIODE],
+                          l=mosdev.um_text(l_um), w_finger=mosdev.um_text(w_um), nf_unit=nf, in_port=ports[DIODE],
                           n_in=counts[DIODE], outputs=[ports[k] for k in outs], n_dummy=counts.get(DUMMY, 0),
                           groups=[dict(letter=k, port=ports[k], units=counts[k]) for k in outs])
     blk = Block(name, text)

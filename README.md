@@ -2,7 +2,8 @@
 
 sharebal is a Python library of layout primitives for the SkyWater SKY130 process, drawn with
 klayout.db: devices (pfet_01v8 and nfet_01v8 multi-finger, pnp_05v5, taps), a p-tap guard ring, a
-ratioed current mirror with dummies and a common-centroid BJT array. Each primitive returns a Block
+ratioed current mirror with dummies, a common-centroid BJT array and a resistor-less current
+reference with its start-up. Each primitive returns a Block
 with its cell, its labelled ports, its unit groups and its schematic from a jinja2 template. The
 library is proven by a resistor-less PTAT temperature sensor front end built on charge balancing
 and charge sharing (after "Low Voltage, Low Power, Compact, High Accuracy, High Precision PTAT
@@ -16,7 +17,9 @@ and the Q1/Q2 pnp array.
     make test    # pytest, the build, `signoff run` on every configuration that exists, the open items printed
 
 `make bench-speed` times one 1000-cycle conversion of a stand-in netlist of the front end's size
-(docs/bench-speed.md). `python -m sharebal.build CASE.py` writes one case's GDS and SPICE.
+(docs/bench-speed.md). `make pictures` redraws the pictures of the primitives in docs/primitives/.
+`python -m sharebal.build CASE.py` writes one case's GDS and SPICE. `signoff sim signoff/sensor.toml
+core --at temp=27` prints ptat_core's vBE1, delta-vBE and the currents of Q1 and Q2 at each corner.
 
 ## Tools it needs
 
@@ -29,11 +32,12 @@ failure is on the list of open items, `signoff/pending`, which `make test` print
 
 ## Layout of the project
 
-    sharebal/            tech, draw, block, devices/, primitives/, netlist/ (templates), build
+    sharebal/            tech, draw, block, devices/, primitives/, netlist/ (templates), views/, build
     blocks/sensor/       the sensor's cells (ptat_core), benches/
     signoff/             sensor.toml, the specification (*.limits.toml, equal to the locked copies), pending
     tests/               pytest; cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (patches)
-    docs/                review.md (the project's review table), bench-speed.md
+    docs/                review.md (the project's review table), bench-speed.md, primitives/ (pictures)
+    doc/                 design_review.rst (the cases of the second review of the plan)
 
 The specification is the limits files in `signoff/`; they are copies of the locked files and are
 never edited. GDS, waveforms and extraction output are never committed (`build/` is ignored).

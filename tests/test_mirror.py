@@ -1,11 +1,11 @@
 """The PMOS mirror: ports, groups, template, written GDS; centroid rule at its edge; bad parameters refused."""
 
-import klayout.db as db
 import pytest
 
 from sharebal import tech
 from sharebal.primitives.mirror import mirror
 from sharebal.primitives.pattern import require_centroid
+from gds_read import read_back
 
 DEFAULT = "D B B B B B A I B B B B B D"
 
@@ -38,21 +38,13 @@ def test_groups_hold_the_unit_centres(default):
 
 def test_written_gds_has_fourteen_gates_in_one_well(tmp_path, default):
     path = default.write_gds(tmp_path / "mirror.gds")
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
-
-    def region(spec):
-        return db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
-
+    ly, region, labels = read_back(path, (tech.MET1, tech.MET2))
     gates = region(tech.POLY) & region(tech.DIFF)
     assert gates.count() == 14
     assert all(abs(p.area() * ly.dbu ** 2 - 8.0) < 1e-6 for p in gates.each())
     assert region(tech.NWELL).count() == 1
     assert (region(tech.DIFF) - region(tech.NWELL)).is_empty()
-    labels = {s.text.string for spec in (tech.MET1, tech.MET2)
-              for s in top.shapes(ly.layer(*tech.LABEL[spec])).each() if s.is_text()}
-    assert labels == {"VDD", "IN", "OUT1", "OUT2"}
+    assert set(labels) == {"VDD", "IN", "OUT1", "OUT2"}
 
 
 def test_port_names_follow_the_mapping():

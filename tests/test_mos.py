@@ -1,25 +1,10 @@
 """The drawn MOSFET: gates read back from the written GDS, met1 nets and labels, template, parameters refused."""
 
-import klayout.db as db
 import pytest
 
 from sharebal import tech
 from sharebal.devices.mos import L_MAX_UM, geometry, mos
-
-
-def read_back(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
-
-    def region(spec):
-        return db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
-
-    labels = {}
-    for s in top.shapes(ly.layer(*tech.LABEL[tech.MET1])).each():
-        if s.is_text():
-            labels[s.text.string] = db.Point(s.text.trans.disp.x, s.text.trans.disp.y)
-    return ly, region, labels
+from gds_read import read_back
 
 
 @pytest.mark.parametrize("kind,w,l,nf", [("nfet", 1.0, 0.5, 2), ("pfet", 2.0, 1.0, 4), ("pfet", 0.5, 30.0, 1),

@@ -1,22 +1,10 @@
 """The drawn pnp_05v5: emitter area read back from the written GDS, ports, sizes refused."""
 
-import klayout.db as db
 import pytest
 
 from sharebal import tech
 from sharebal.devices.pnp import pnp_05v5
-
-
-def read_back(path):
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
-
-    def region(spec):
-        return db.Region(top.begin_shapes_rec(ly.layer(*spec))).merged()
-
-    labels = {s.text.string for s in top.shapes(ly.layer(*tech.LABEL[tech.MET1])).each() if s.is_text()}
-    return ly, region, labels
+from gds_read import read_back
 
 
 @pytest.mark.parametrize("size,area_um2", [("W3p40L3p40", 11.56), ("W0p68L0p68", 0.4624)])
@@ -28,7 +16,7 @@ def test_emitter_area_in_the_written_gds(tmp_path, size, area_um2):
     assert emitter.area() * ly.dbu ** 2 == pytest.approx(area_um2, abs=1e-6)
     # the emitter lies in the base, the PNPID marker covers the whole n-well
     assert (region(tech.NWELL) - region(tech.PNP_ID)).is_empty()
-    assert labels == {"E", "B", "C"}
+    assert set(labels) == {"E", "B", "C"}
 
 
 def test_base_and_collector_rings_are_closed_loops(tmp_path):

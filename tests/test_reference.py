@@ -2,8 +2,8 @@
 
 import re
 
-import klayout.db as db
 import pytest
+from gds_read import read_back
 
 from sharebal import tech
 from sharebal.primitives.reference import devices, reference
@@ -47,11 +47,5 @@ def test_longest_modelled_chain_device_is_drawn():
 
 
 def test_ports_labelled_in_the_written_gds(tmp_path):
-    path = reference().write_gds(tmp_path / "bias.gds")
-    ly = db.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
-    labels = set()
-    for spec in (tech.MET1, tech.MET2):
-        labels |= {s.text.string for s in top.shapes(ly.layer(*tech.LABEL[spec])).each() if s.is_text()}
-    assert labels == {"VDD", "VSS", "OUT1", "OUT2"}
+    _, _, labels = read_back(reference().write_gds(tmp_path / "bias.gds"), (tech.MET1, tech.MET2))
+    assert set(labels) == {"VDD", "VSS", "OUT1", "OUT2"}

@@ -126,14 +126,3 @@ def bjt_array(pattern=None, size="W3p40L3p40", name="bjt_array"):
         blk.add_port(f"E{k}", tech.MET2, bar)
     return blk
 
-
-if __name__ == "__main__":
-    import sys
-
-    gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bjt_array.gds"
-    spice = sys.argv[2] if len(sys.argv) > 2 else "build/spice/bjt_array.spice"
-    arr = bjt_array()
-    arr.write_gds(gds)
-    arr.write_spice(spice)
-    b = arr.bbox()
-    print(f"{arr.name}: {b.w:.3f} x {b.h:.3f} um = {b.w * b.h:.1f} um2 -> {gds}, {spice}")

@@ -137,14 +137,3 @@ def mirror(pattern=None, w_um=1.0, l_um=8.0, nf=1, ports=None, name="mirror"):
         blk.add_port(ports[k], tech.MET2, draw.Box(span[0], bars[k][0], span[1], bars[k][1]))
     return blk
 
-
-if __name__ == "__main__":
-    import sys
-
-    gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/mirror.gds"
-    spice = sys.argv[2] if len(sys.argv) > 2 else "build/spice/mirror.spice"
-    m = mirror()
-    m.write_gds(gds)
-    m.write_spice(spice)
-    b = m.bbox()
-    print(f"{m.name}: {b.w:.3f} x {b.h:.3f} um = {b.w * b.h:.1f} um2 -> {gds}, {spice}")

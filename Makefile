@@ -41,7 +41,7 @@ bench-speed:
 	$(PYTHON) blocks/sensor/benches/speed/run.py
 
 # Pictures of each primitive's default for docs/primitives/ (generated files, committed).
-PICTURES := bjt_array mirror
+PICTURES := bjt_array mirror bias
 pictures:
 	@$(PYTHON) -m sharebal.build tests/cases/primitive_defaults.py
 	@for p in $(PICTURES); do $(PYTHON) -m sharebal.views.picture build/gds/$$p.gds docs/primitives/$$p.png || exit 1; done

@@ -5,7 +5,8 @@
 
 from sharebal.primitives.bjt_array import bjt_array
 from sharebal.primitives.mirror import mirror
+from sharebal.primitives.reference import reference
 
 
 def blocks():
-    return [bjt_array(), mirror()]
+    return [bjt_array(), mirror(), reference()]

@@ -8,3 +8,4 @@ colours). They are remade by that command and are not edited by hand.
 |---|---|---|
 | bjt_array.png | `sharebal.primitives.bjt_array.bjt_array()`: 4 x 4 pnp_05v5 W3p40L3p40, Q1 and Q2 in the centre, twelve dummies, p-tap guard ring | build/gds/bjt_array.gds |
 | mirror.png | `sharebal.primitives.mirror.mirror()`: the sensing core's 1:1:10 PMOS mirror with dummies | build/gds/mirror.gds |
+| bias.png | `sharebal.primitives.reference.reference()`: the resistor-less reference, its start-up and the 1:1:10 output mirror (cell bias) | build/gds/bias.gds |

@@ -1,0 +1,549 @@
+"""bench-speed: time one conversion of a stand-in of the sensor front end.
+
+Design review R-2 and architecture section 7: one 1000-cycle conversion at
+f_CS = 100 kHz (10 ms), VDD 1.8 V, tt, one core. The stand-in netlist
+(standin.sp.j2 beside this file) has the planned front end's size; the phases
+come from phases.v through d_cosim (Verilator, `ngspice vlnggen`), clocked by
+an event-driven d_osc at 8 f_CS and by CLKB, its inverse (see phases.v).
+
+Two fresh ngspice processes run the same deck:
+  (a) with load: wall time of the whole process, measured here (os.wait4);
+      peak memory is the process's peak resident set.
+  (b) without load: ngspice's own wall clock (`rusage totalcputime`, which
+      ngspice 45 prints as "Total elapsed time") read before and after `tran`;
+      the difference is the transient alone. Its memory is the process's peak
+      resident set after `tran` less its resident set after the load.
+load_s is run (a)'s elapsed time up to the loaded circuit; run (a)'s own
+transient is printed too (wall_s_without_load_first_run), as the spread
+between two runs of one deck on a shared machine.
+
+The phase outputs are dumped (eprvcd) and checked against the plan's tick
+grid; a run with any edge off it, or not one share a cycle, prints its
+figures and exits 1.
+
+Prints `name = number` lines; exits non-zero when ngspice fails or a figure
+cannot be read. Everything it makes goes to build/bench-speed/.
+
+    python3 blocks/sensor/benches/speed/run.py
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import jinja2
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[3]
+BUILD = ROOT / "build" / "bench-speed"
+
+N_TOT = 1000            # cycles of a conversion
+F_CS_HZ = 100e3         # conversion cycle rate
+TICKS_PER_CYCLE = 8     # master-clock ticks a cycle (architecture 3.5)
+SHARE_TICKS = 2         # SHP or SHB high for ticks 5-6
+VDD_V = 1.8
+TSTEP_S = 1e-6          # print step; ngspice's largest step defaults to it
+T_EDGE_S = 5e-9         # rise and fall time of the logic-to-gate bridges
+COSIM_DELAY_S = 1e-9    # d_cosim output delay (its default)
+CLKB_DELAY_S = 1e-9     # CLKB, the inverted clock, lags CLK by this
+CORNER = "tt"
+TEMP_C = 27
+SAVES = ["v(xdut.VX)", "v(xdut.E1)", "v(SHP)", "v(SHB)", "i(Vdd)"]
+PHASE_NETS = ["rst_d", "pre_d", "az_d", "shp_d", "shb_d"]   # event nodes dumped by eprvcd
+PHASES_VCD = "phases.vcd"
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# Writes to file $1 the resident memory of the ngspice process that runs it
+# (deck: `shell sh rss.sh FILE`; a file, since ngspice buffers its own output).
+RSS_SCRIPT = """\
+pid=$PPID
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/$pid/comm)" != ngspice ]; do
+  pid=$(awk '{print $4}' /proc/$pid/stat)
+done
+[ "$(cat /proc/$pid/comm)" = ngspice ] || { echo "rss_error = no ngspice parent" > "$1"; exit 1; }
+awk '/^VmRSS:/ {print "vmrss_kb = " $2} /^VmHWM:/ {print "vmhwm_kb = " $2}' /proc/$pid/status > "$1"
+"""
+MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"   # under $PDK_ROOT
+
+KIT_PREFIX = "sky130_fd_pr__"
+THICK = KIT_PREFIX + "nfet_g5v0d10v5"
+PFET = KIT_PREFIX + "pfet_01v8"
+NFET = KIT_PREFIX + "nfet_01v8"
+PNP = KIT_PREFIX + "pnp_05v5_W3p40L3p40"
+MIM = KIT_PREFIX + "cap_mim_m3_1"
+
+
+class BenchError(Exception):
+    """ngspice failed, or a figure could not be read from its log."""
+
+
+# ---------------------------------------------------------------- netlist
+
+def count_devices(netlist, top="standin"):
+    """Kit devices and wiring capacitors in subcircuit `top`, flattened.
+
+    Returns {model name: instances, "units " + model name: instances weighted by
+    their m=, "C": count of C elements}. Raises BenchError when `top` or a
+    subcircuit it calls is missing.
+    """
+    subckts, body = {}, None
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            body = subckts.setdefault(words[1], [])
+        elif key == ".ends":
+            body = None
+        elif body is not None:
+            body.append(words)
+
+    def walk(name, seen):
+        if name not in subckts:
+            raise BenchError(f"subcircuit {name} not in the netlist")
+        if name in seen:
+            raise BenchError(f"subcircuit {name} calls itself")
+        counts = {}
+        for words in subckts[name]:
+            kind = words[0][0].upper()
+            if kind == "C":
+                counts["C"] = counts.get("C", 0) + 1
+            elif kind == "X":
+                ref = [w for w in words[1:] if "=" not in w][-1]
+                mult = [w.split("=", 1)[1] for w in words[1:] if w.lower().startswith("m=")]
+                m = int(mult[0]) if mult else 1
+                if ref.startswith(KIT_PREFIX):
+                    inner = {ref: 1, "units " + ref: m}
+                else:
+                    inner = {k: v * (m if k.startswith("units ") else 1)
+                             for k, v in walk(ref, seen | {name}).items()}
+                for k, v in inner.items():
+                    counts[k] = counts.get(k, 0) + v
+        return counts
+
+    return walk(top, frozenset())
+
+
+def summarize_counts(counts):
+    """Device counts by kind, as printed and written into the deck header."""
+    thick, pfet, nfet = counts.get(THICK, 0), counts.get(PFET, 0), counts.get(NFET, 0)
+    units = sum(counts.get("units " + k, 0) for k in (THICK, PFET, NFET))
+    return {"mos": thick + pfet + nfet, "mos_units": units, "thick": thick, "pfet": pfet, "nfet": nfet,
+            "pnp": counts.get(PNP, 0), "mim": counts.get(MIM, 0), "wire": counts.get("C", 0)}
+
+
+def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge_s=T_EDGE_S,
+                cosim_delay_s=COSIM_DELAY_S, merge_fingers=False, tmax_s=None):
+    """Values the template takes (units in the names).
+
+    tstep_s: print step, s; tmax_s: largest internal step, s (None: ngspice's
+    default, which is the print step here).
+    """
+    return dict(
+        n_tot=n_tot, model_lib=str(Path(os.environ["PDK_ROOT"]) / MODEL_LIB), corner=CORNER, temp_c=TEMP_C, options=options,
+        sw_w_um=2.0, sw_l_um=0.5, mim_w_um=6.92,
+        n_rchain=4, n_mirror_dummy=8,
+        n_cx=200, n_cptat=4, n_cvbe=1, n_cos=1, n_cdummy=4,
+        vdd_v=VDD_V, f_clk_hz=TICKS_PER_CYCLE * F_CS_HZ, phases_so=str(phases_so),
+        sets=list(sets), t_edge_s=t_edge_s, rss_script="rss.sh", cosim_delay_s=cosim_delay_s,
+        merge_fingers=merge_fingers, t_share_s=SHARE_TICKS / (TICKS_PER_CYCLE * F_CS_HZ),
+        tstep_s=tstep_s, tmax_s=tmax_s, tstop_s=n_tot / F_CS_HZ, saves=saves,
+        clkb_delay_s=CLKB_DELAY_S, phase_nets=PHASE_NETS, phases_vcd=PHASES_VCD,
+    )
+
+
+def render_deck(params):
+    """The stand-in deck text and its device counts."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    template = env.get_template("standin.sp.j2")
+    blank = {k: 0 for k in ("mos", "mos_units", "thick", "pfet", "nfet", "pnp", "mim", "wire")}
+    counts = summarize_counts(count_devices(template.render(counts=blank, **params)))
+    return template.render(counts=counts, **params), counts
+
+
+# ---------------------------------------------------------------- logic
+
+def build_phases(build_dir, edges=4):
+    """phases.so from phases.v through `ngspice vlnggen` (Verilator), in build_dir.
+
+    edges: the Verilog parameter EDGES (4, the plan's timing; 3, one instant fewer).
+    """
+    src = HERE / "phases.v"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    lib = build_dir / "phases.so"
+    if lib.exists() and lib.stat().st_mtime >= src.stat().st_mtime:
+        return lib
+    log = build_dir / "vlnggen.log"
+    lib.unlink(missing_ok=True)         # a stale library must not stand in for a failed build
+    with open(log, "w") as out:
+        rc = subprocess.call(["ngspice", "vlnggen", "--", f"-GEDGES={edges}", str(src)],
+                             cwd=build_dir, stdout=out, stderr=subprocess.STDOUT)
+    if rc != 0 or not lib.exists() or "%Error" in log.read_text():
+        lib.unlink(missing_ok=True)
+        raise BenchError(f"vlnggen failed (exit {rc}); see {log}")
+    return lib
+
+
+# ---------------------------------------------------------------- runs
+
+def run_ngspice(deck, log):
+    """Run `ngspice -b deck` in a fresh process; its wall time (s) and peak RSS (MB)."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        t0 = time.monotonic()
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                                stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        wall_s = time.monotonic() - t0
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode}; see {log}")
+    return wall_s, usage.ru_maxrss / 1024.0
+
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+FIGURES = ("timepoints", "t_end_ms", "idd_ua", "n_shp", "n_shb", "vx_end_mv", "e1_end_v")
+# ngspice's own counters, printed by `rusage accept rejected traniter` after the figures
+COUNTERS = {"rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+# d_cosim's note when an accepted analog time is not past the Verilog model's time
+# (Verilator cannot step back after ngspice rejects a step)
+COSIM_BEHIND = "XSPICE time is behind vtime"
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator"   # d_cosim: port counts differ
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: not finite: {text!r}")
+    return value
+
+
+def _section(log, start, end):
+    """Text between the line `mark = start` and the line `mark = end`."""
+    m = re.search(rf"^mark = {start}\s*$(.*?)^mark = {end}\s*$", log, re.S | re.M)
+    if not m:
+        raise BenchError(f"log lacks the marks '{start}' and '{end}' in order")
+    return m.group(1)
+
+
+def _one(pattern, text, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{what}: found {len(found)} times, expected once")
+    return _number(found[0], what)
+
+
+def parse_mem(loaded, ran):
+    """Peak resident memory of `tran` (MB): peak after it less resident after the load.
+
+    `loaded` and `ran` are the texts rss.sh wrote after the load and after tran.
+    """
+    rss_load_kb = _one(r"^vmrss_kb = " + NUMBER + r"\s*$", loaded, "resident memory after the load")
+    hwm_ran_kb = _one(r"^vmhwm_kb = " + NUMBER + r"\s*$", ran, "peak resident memory after tran")
+    if rss_load_kb <= 0 or hwm_ran_kb < rss_load_kb:
+        raise BenchError("resident memory figures are inconsistent")
+    return (hwm_ran_kb - rss_load_kb) / 1024.0
+
+
+def parse_log(log, tstop_s=N_TOT / F_CS_HZ):
+    """Figures of one run from its ngspice log; BenchError when any is missing or bad.
+
+    Returns timepoints, t_end_ms, idd_ua, n_shp, n_shb, vx_end_mv, e1_end_v,
+    rejected and iterations (ngspice's counters), cosim_behind (count of
+    d_cosim's "time is behind" notes during tran), tran_wall_s (ngspice's
+    elapsed time across `tran`) and load_s (its elapsed time up to the loaded
+    circuit: start, netlist and models).
+    """
+    if COSIM_MISMATCH in log:
+        raise BenchError("d_cosim: the deck's logic ports do not match phases.so")
+    loaded = _section(log, "loaded", "ran")
+    ran = _section(log, "ran", "done")
+    fig = {}
+    for name in FIGURES:
+        fig[name] = _one(rf"^{name} = {NUMBER}\s*$", ran, name)
+    for name, label in COUNTERS.items():
+        fig[name] = _one(rf"^{label} = {NUMBER}\s*$", ran, label)
+    fig["cosim_behind"] = loaded.count(COSIM_BEHIND)   # tran prints them before "ran"
+    elapsed = r"^Total elapsed time \(seconds\) = " + NUMBER
+    t_load = _one(elapsed, loaded, "elapsed time after the load")
+    t_ran = _one(elapsed, ran, "elapsed time after tran")
+    fig["tran_wall_s"] = t_ran - t_load
+    fig["load_s"] = t_load          # ngspice's elapsed time from its start to the loaded circuit
+    if fig["tran_wall_s"] <= 0:
+        raise BenchError("elapsed time across tran is not positive")
+    if abs(fig["t_end_ms"] - tstop_s * 1e3) > 1e-6 * tstop_s * 1e3:
+        raise BenchError(f"tran stopped at {fig['t_end_ms']} ms, not {tstop_s * 1e3} ms")
+    if fig["timepoints"] < 2:
+        raise BenchError("fewer than two timepoints")
+    return fig
+
+
+# ---------------------------------------------------------------- phases on the grid
+
+VCD_UNITS_S = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def parse_vcd(text):
+    """Value changes in a VCD written by ngspice's `eprvcd`.
+
+    Returns ({net: [(time_s, 0 or 1), ...]}, time unit in s); the values under
+    $dumpvars are at 0 s. BenchError when the text is garbled or a net is
+    neither 0 nor 1.
+    """
+    m = re.search(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not m:
+        raise BenchError("phases VCD: no $timescale")
+    unit_s = int(m.group(1)) * VCD_UNITS_S[m.group(2)]
+    ids = dict(re.findall(r"^\s*\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", text, re.M))
+    head, sep, body = text.partition("$enddefinitions $end")
+    if not ids or not sep:
+        raise BenchError("phases VCD: no $var lines or no $enddefinitions")
+    changes = {name: [] for name in ids.values()}
+    t_s = 0.0
+    for line in body.split():
+        if line in ("$dumpvars", "$end"):
+            continue
+        if line.startswith("#"):
+            if not line[1:].isdigit():
+                raise BenchError(f"phases VCD: bad time {line!r}")
+            t_s = int(line[1:]) * unit_s
+        elif line[1:] in ids:
+            if line[0] not in "01":
+                raise BenchError(f"phases VCD: {ids[line[1:]]} is {line[0]!r} at {t_s:g} s")
+            changes[ids[line[1:]]].append((t_s, int(line[0])))
+        else:
+            raise BenchError(f"phases VCD: cannot read {line!r}")
+    return changes, unit_s
+
+
+def expected_phases(tstop_s, f_clk_hz=TICKS_PER_CYCLE * F_CS_HZ, delay_s=COSIM_DELAY_S,
+                    edges=4, n_tot=N_TOT):
+    """What phases.v drives on an ideal clock: {net: [(time_s, value), ...]}.
+
+    The clock (d_osc, init_phase 0) rises at (j - 1/2) / f_clk_hz, j = 1, 2, ...;
+    the outputs follow each rise by delay_s. Net "sh" is SHP or SHB (which one
+    depends on the comparator); the others are pre, az and rst.
+    """
+    tick, cycle = 0, 0
+    now = {"rst": 0, "pre": 0, "az": 0, "sh": 0}
+    changes = {name: [] for name in now}
+    j = 1
+    while (j - 0.5) / f_clk_hz + delay_s <= tstop_s:
+        t_s = (j - 0.5) / f_clk_hz + delay_s
+        nxt = (tick + 1) % TICKS_PER_CYCLE
+        pre = 1 <= nxt <= 3 or (edges == 3 and nxt in (7, 0))
+        new = {"pre": int(pre), "az": int(pre), "rst": int(pre and cycle == 0),
+               "sh": int(nxt in (5, 6))}
+        if nxt == 0 and cycle != n_tot:
+            cycle += 1
+        tick = nxt
+        for name, value in new.items():
+            if value != now[name]:
+                changes[name].append((t_s, value))
+                now[name] = value
+        j += 1
+    return changes
+
+
+def _either(a, b):
+    """Value changes of (a or b), and the number of instants when both were 1."""
+    events = sorted([(t, 0, v) for t, v in a] + [(t, 1, v) for t, v in b])
+    now, out, both = [0, 0], [], 0
+    i = 0
+    while i < len(events):
+        t_s = events[i][0]
+        while i < len(events) and events[i][0] == t_s:
+            now[events[i][1]] = events[i][2]
+            i += 1
+        value = int(now[0] or now[1])
+        both += now[0] and now[1]
+        if (out[-1][1] if out else 0) != value:
+            out.append((t_s, value))
+    return out, both
+
+
+def phase_errors(vcd_text, tstop_s, edges=4, delay_s=COSIM_DELAY_S):
+    """Edges of RST, PRE, AZ and SHP-or-SHB off the plan's grid, counted.
+
+    Each expected change must be matched by one dumped change of the same value
+    within delay_s plus one VCD time unit; every unmatched change on either side
+    counts one, and so does each instant with SHP and SHB both high or a net not
+    starting at 0. BenchError when the VCD is garbled or lacks a net.
+    """
+    changes, unit_s = parse_vcd(vcd_text)
+    missing = [n for n in PHASE_NETS if n not in changes]
+    if missing:
+        raise BenchError(f"phases VCD lacks {', '.join(missing)}")
+    errors = 0
+    actual = {}
+    for name in ("rst", "pre", "az"):
+        start = [v for t, v in changes[name + "_d"] if t == 0]
+        errors += sum(1 for v in start if v != 0)
+        actual[name] = [(t, v) for t, v in changes[name + "_d"] if t > 0]
+    actual["sh"], both = _either(changes["shp_d"], changes["shb_d"])
+    errors += both
+    tol_s = delay_s + unit_s
+    expected = expected_phases(tstop_s, delay_s=delay_s, edges=edges)
+    for name, exp in expected.items():
+        act = [(t, v) for t, v in actual[name] if 0 < t <= tstop_s]
+        i = k = 0
+        while i < len(exp) and k < len(act):
+            (te, ve), (ta, va) = exp[i], act[k]
+            if abs(te - ta) <= tol_s * (1 + 1e-9) and ve == va:
+                i, k = i + 1, k + 1
+            elif te < ta:
+                errors, i = errors + 1, i + 1
+            else:
+                errors, k = errors + 1, k + 1
+        errors += (len(exp) - i) + (len(act) - k)
+    return errors
+
+
+def check_toggling(fig, n_tot=N_TOT):
+    """The logic ran (one share a cycle) and the comparator decided both ways."""
+    shares = fig["n_shp"] + fig["n_shb"]
+    if abs(shares - n_tot) > 2:
+        raise BenchError(f"{shares:.1f} shares in {n_tot} cycles: the logic did not run")
+    if round(fig["n_shp"]) < 1 or round(fig["n_shb"]) < 1:
+        raise BenchError("the comparator never toggled (one phase never shared)")
+
+
+def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT):
+    """The bench's printed lines, `name = number` (units in the names)."""
+    lines = [
+        f"commit = {commit}",
+        f"n_mosfet = {counts['mos']}",
+        f"n_mosfet_units = {counts['mos_units']}",
+        f"n_nfet_g5v0d10v5 = {counts['thick']}",
+        f"n_pfet_01v8 = {counts['pfet']}",
+        f"n_nfet_01v8 = {counts['nfet']}",
+        f"n_pnp = {counts['pnp']}",
+        f"n_mim = {counts['mim']}",
+        f"n_wire_c = {counts['wire']}",
+        f"n_cycles = {n_tot}",
+        f"wall_s_with_load = {wall_a:.2f}",
+        f"timepoints_with_load = {fig_a['timepoints']:.0f}",
+        f"timepoints_per_cycle_with_load = {fig_a['timepoints'] / n_tot:.2f}",
+        f"peak_mem_mb_with_load = {rss_a:.1f}",
+        f"load_s = {fig_a['load_s']:.2f}",
+        f"wall_s_without_load = {fig_b['tran_wall_s']:.2f}",
+        f"wall_s_without_load_first_run = {fig_a['tran_wall_s']:.2f}",
+        f"timepoints_without_load = {fig_b['timepoints']:.0f}",
+        f"timepoints_per_cycle_without_load = {fig_b['timepoints'] / n_tot:.2f}",
+        f"peak_mem_mb_without_load = {fig_b['tran_mem_mb']:.1f}",
+        f"rejected_timepoints_per_cycle = {fig_b['rejected'] / n_tot:.2f}",
+        f"newton_iterations_per_timepoint = "
+        f"{fig_b['iterations'] / (fig_b['timepoints'] + fig_b['rejected']):.2f}",
+        f"cosim_behind_notes = {fig_b['cosim_behind']:.0f}",
+        f"phase_edges_off_grid = {max(fig_a['phase_errors'], fig_b['phase_errors']):.0f}",
+        f"idd_ua = {fig_a['idd_ua']:.3f}",
+        f"n_shp = {fig_a['n_shp']:.0f}",
+        f"n_shb = {fig_a['n_shb']:.0f}",
+        f"vx_end_mv = {fig_a['vx_end_mv']:.3f}",
+    ]
+    return "\n".join(lines)
+
+
+def git_commit():
+    """`git describe --always --dirty`, saying so when this bench's own files are
+    not committed as they ran (untracked or changed); or a note saying why there is none."""
+    try:
+        out = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                             capture_output=True, text=True, check=True)
+        mine = subprocess.run(["git", "status", "--porcelain", "--", str(HERE)], cwd=ROOT,
+                              capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as err:
+        why = getattr(err, "stderr", "") or str(err)
+        return "unknown (" + " ".join(why.split())[:80] + ")"
+    note = " (bench files uncommitted)" if mine.stdout.strip() else ""
+    return out.stdout.strip() + note
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--save", nargs="+", default=SAVES, help="vectors to save (ngspice names)")
+    ap.add_argument("--options", default="", help="extra .option text, e.g. 'method=gear'")
+    ap.add_argument("--set", nargs="*", default=[], dest="sets",
+                    help="ngspice control variables set before tran, e.g. xtrtol=7")
+    ap.add_argument("--t-edge-ns", type=float, default=T_EDGE_S * 1e9,
+                    help="rise and fall time of the gate bridges, ns")
+    ap.add_argument("--cosim-delay-ns", type=float, default=COSIM_DELAY_S * 1e9,
+                    help="d_cosim output delay, ns")
+    ap.add_argument("--merge-fingers", action="store_true",
+                    help="merge the mirror's units and dummies into one device each")
+    ap.add_argument("--edges", type=int, choices=(3, 4), default=4,
+                    help="output edge instants a cycle (phases.v parameter EDGES)")
+    ap.add_argument("--tstep-us", type=float, default=TSTEP_S * 1e6, help="print step, us")
+    ap.add_argument("--tmax-us", type=float, default=None,
+                    help="largest internal step, us (default: ngspice's, the print step)")
+    ap.add_argument("--cycles", type=int, default=N_TOT,
+                    help="cycles to run (the benchmark is %d; fewer only to try the deck)" % N_TOT)
+    ap.add_argument("--tag", default="", help="sub-folder of build/bench-speed for this attempt")
+    args = ap.parse_args(argv)
+    if not os.environ.get("PDK_ROOT"):
+        print("error: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    build_dir = BUILD / args.tag if args.tag else BUILD
+    build_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        phases_so = build_phases(BUILD if args.edges == 4 else BUILD / f"edges{args.edges}",
+                                 args.edges)
+        text, counts = render_deck(deck_params(phases_so, args.save, args.options,
+                                               args.tstep_us * 1e-6, args.cycles,
+                                               args.sets, args.t_edge_ns * 1e-9,
+                                               args.cosim_delay_ns * 1e-9, args.merge_fingers,
+                                               None if args.tmax_us is None else args.tmax_us * 1e-6))
+        (build_dir / ".spiceinit").write_text(SPICEINIT)
+        (build_dir / "rss.sh").write_text(RSS_SCRIPT)
+        deck = build_dir / "standin.sp"
+        deck.write_text(text)
+        tstop_s = args.cycles / F_CS_HZ
+        mem_files = [build_dir / "rss_loaded.txt", build_dir / "rss_ran.txt"]
+        vcd = build_dir / PHASES_VCD
+        figs, walls, rsss = [], [], []
+        for name in ("run_with_load", "run_without_load"):
+            for f in mem_files + [vcd]:
+                f.unlink(missing_ok=True)
+            wall_s, rss_mb = run_ngspice(deck, build_dir / f"{name}.log")
+            fig = parse_log((build_dir / f"{name}.log").read_text(), tstop_s)
+            if not vcd.exists():
+                raise BenchError(f"ngspice wrote no {PHASES_VCD}")
+            fig["phase_errors"] = phase_errors(vcd.read_text(), tstop_s, args.edges,
+                                               args.cosim_delay_ns * 1e-9)
+            figs.append(fig)
+            walls.append(wall_s)
+            rsss.append(rss_mb)
+        fig_a, fig_b = figs
+        if not all(f.exists() for f in mem_files):
+            raise BenchError("rss.sh wrote no memory figures")
+        fig_b["tran_mem_mb"] = parse_mem(*(f.read_text() for f in mem_files))
+    except BenchError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(report(fig_a, walls[0], rsss[0], fig_b, counts, git_commit(), args.cycles))
+    # The figures are printed either way; a run whose phases were not the plan's is no benchmark.
+    try:
+        for fig in figs:
+            check_toggling(fig, args.cycles)
+            if fig["phase_errors"]:
+                raise BenchError(f"{fig['phase_errors']} phase edges off the plan's grid "
+                                 f"(see {vcd})")
+    except BenchError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

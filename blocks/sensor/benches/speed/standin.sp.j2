@@ -1,0 +1,209 @@
+bench-speed: a stand-in of the sensor front end's size, one {{ n_tot }}-cycle conversion
+* Stand-in of the planned front end (architecture, sections 3.3 and 7; design
+* review R-2), for timing ngspice only: it toggles like the sensor but is not
+* the sensor. Every MIM unit is its own instance, as extraction gives it.
+* Counts: {{ counts.mos }} MOSFET instances for {{ counts.mos_units }} units ({{ counts.thick }} nfet_g5v0d10v5, {{ counts.pfet }} pfet_01v8,
+* {{ counts.nfet }} nfet_01v8), {{ counts.pnp }} pnp_05v5_W3p40L3p40, {{ counts.mim }} cap_mim_m3_1 units
+* (C_X {{ n_cx }}, C_PTAT {{ n_cptat }}, C_vBE {{ n_cvbe }}, C_OS {{ n_cos }}, dummies {{ n_cdummy }}),
+* {{ counts.wire }} wiring capacitors.
+* Rendered by blocks/sensor/benches/speed/run.py; units: V, s, um, F.
+
+.lib {{ model_lib }} {{ corner }}
+.option temp={{ temp_c }}
+{% if options %}.option {{ options }}
+{% endif %}
+
+* ---- devices: one line per device kind (units in um) ----
+.subckt swi d g s b
+* thick-oxide switch, sized for ss at 0 C with a 1.8 V gate
+XM d g s b sky130_fd_pr__nfet_g5v0d10v5 W={{ sw_w_um }} L={{ sw_l_um }}
+.ends swi
+.subckt swd dn g b
+* half-size dummy switch, drain and source on one net (the VX side)
+XM dn g dn b sky130_fd_pr__nfet_g5v0d10v5 W={{ sw_w_um / 2 }} L={{ sw_l_um }}
+.ends swd
+.subckt inv a y vdd vss
+* thin-oxide inverter, 1.8 V
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ends inv
+.subckt mim a b
+* one MIM unit: a top plate (capm), b bottom plate (met3)
+XC a b sky130_fd_pr__cap_mim_m3_1 W={{ mim_w_um }} L={{ mim_w_um }}
+.ends mim
+
+.subckt standin VDD VSS RST PRE SHP SHB AZ CMP
+* ---- reference: pfet_01v8 long channels in deep triode as the resistor ----
+{% for k in range(n_rchain) -%}
+XR{{ k }} {{ 'r%d' % (k + 1) if k + 1 < n_rchain else 'NG' }} VSS {{ 'r%d' % k if k > 0 else 'VDD' }} VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
+{% endfor -%}
+XMN0 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=4
+XMN1 PG NG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+
+* ---- mirror 1:10 with dummies: Q1 one unit, Q2 ten units ----
+XMQ1 E1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+{% if merge_fingers -%}
+* units merged into one instance each (the "fewer devices" cut), written as the
+* mirror primitive writes its fingers: the unit's width, m units
+XMQ2 E2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10
+XMD VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m={{ n_mirror_dummy }}
+{% else -%}
+{% for k in range(10) -%}
+XMQ2_{{ k }} E2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+{% endfor -%}
+{% for k in range(n_mirror_dummy) -%}
+XMD{{ k }} VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
+{% endfor -%}
+{% endif %}
+* ---- BJT array: bases and collectors on VSS ----
+XQ1 VSS VSS E1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---- capacitor array: plate A on top (capm), plate B on the bottom (met3) ----
+{% for k in range(n_cx) -%}
+XCX{{ k }} VX E1 mim
+{% endfor -%}
+{% for k in range(n_cptat) -%}
+XCP{{ k }} PA PB mim
+{% endfor -%}
+{% for k in range(n_cvbe) -%}
+XCB{{ k }} BA BB mim
+{% endfor -%}
+{% for k in range(n_cdummy) -%}
+XCD{{ k }} VSS VSS mim
+{% endfor %}
+* ---- switches (thick oxide), gates on the block's ports ----
+* pre: plate A of C_PTAT and C_vBE to E1, plate B of C_PTAT to E2, of C_vBE to VSS
+XS1 PA PRE E1 VSS swi
+XS2 PB PRE E2 VSS swi
+XS3 BA PRE E1 VSS swi
+XS4 BB PRE VSS VSS swi
+* sharing: plate A to VX, plate B to E1
+XS5 VX SHP PA VSS swi
+XS6 PB SHP E1 VSS swi
+XS7 VX SHB BA VSS swi
+XS8 BB SHB E1 VSS swi
+XS9 VX RST E1 VSS swi
+* half-size dummies on the inverted phase, VX side of SHP, SHB and RST
+XI1 SHP SHPB VDD VSS inv
+XI2 SHB SHBB VDD VSS inv
+XI3 RST RSTB VDD VSS inv
+XD5 VX SHPB VSS swd
+XD7 VX SHBB VSS swd
+XD9 VX RSTB VSS swd
+
+* ---- comparator: PMOS-input first stage, output-offset storage on C_OS,
+* ---- second stage autozeroed at its trip point, two inverters to CMP
+XIA AZ AZB VDD VSS inv
+XSI1 CI AZ E1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XSI2 CI AZB VX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMT TL PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4
+XM1 N1 E1 TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1
+XM2 O1 CI TL VDD sky130_fd_pr__pfet_01v8 W=4 L=1
+XM3 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+XM4 O1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+{% for k in range(n_cos) -%}
+XCOS{{ k }} O1 G3 mim
+{% endfor -%}
+XM5 O2 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2
+XM6 O2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4
+XTN G3 AZ O2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP G3 AZB O2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XO1 O2 CMPB VDD VSS inv
+XO2 CMPB CMP VDD VSS inv
+
+* ---- wiring capacitance: lumped per net, shields, plate-B coupling into VX ----
+CW1 VX VSS 40f
+CW2 VX E1 60f
+CW3 PA VSS 4f
+CW4 PA VX 0.5f
+CW5 PB VSS 12f
+CW6 PB VX 0.05f
+CW7 BA VSS 3f
+CW8 BA VX 0.3f
+CW9 BB VSS 6f
+CW10 BB VX 0.02f
+CW11 E1 VSS 80f
+CW12 E2 VSS 30f
+CW13 CI VSS 3f
+CW14 TL VSS 5f
+CW15 N1 VSS 4f
+CW16 O1 VSS 6f
+CW17 G3 VSS 3f
+CW18 O2 VSS 5f
+CW19 CMPB VSS 2f
+CW20 CMP VSS 10f
+CW21 PG VSS 15f
+CW22 NG VSS 5f
+CW23 RST VSS 20f
+CW24 PRE VSS 40f
+CW25 SHP VSS 25f
+CW26 SHB VSS 25f
+CW27 AZ VSS 15f
+CW28 SHPB VSS 3f
+CW29 SHBB VSS 3f
+CW30 RSTB VSS 3f
+CW31 AZB VSS 4f
+CW32 PRE PA 0.2f
+CW33 SHP VX 0.1f
+CW34 SHB VX 0.1f
+CW35 VDD VSS 200f
+.ends standin
+
+* ---- bench: supply, logic (event-driven), bridges ----
+Vdd VDD 0 {{ vdd_v }}
+xdut VDD 0 RST PRE SHP SHB AZ CMP standin
+
+* master clock CLK = 8 f_CS in the event-driven part
+Vcnt cnt 0 0
+aclk cnt clk clkgen
+.model clkgen d_osc cntl_array=[0 1] freq_array=[{{ f_clk_hz }} {{ f_clk_hz }}] duty_cycle=0.5 init_phase=0
+* CLKB: CLK inverted, {{ clkb_delay_s }} s later; phases.v counts a rising CLK edge only after CLKB rose
+aclkb clk clkb clkinv
+.model clkinv d_inverter rise_delay={{ clkb_delay_s }} fall_delay={{ clkb_delay_s }}
+* phases (Verilog, Verilator through d_cosim)
+alog [clk clkb cmp_d] [rst_d pre_d az_d shp_d shb_d] logic
+.model logic d_cosim simulation="{{ phases_so }}" delay={{ cosim_delay_s }}
+adac [rst_d pre_d az_d shp_d shb_d] [RST PRE AZ SHP SHB] dac
+.model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
+aadc [CMP] [cmp_d] adc
+.model adc adc_bridge in_low={{ vdd_v / 2 }} in_high={{ vdd_v / 2 }}
+
+.control
+set num_threads=1
+{% for v in sets %}set {{ v }}
+{% endfor -%}
+echo "mark = loaded"
+rusage totalcputime
+shell sh {{ rss_script }} rss_loaded.txt
+save {{ saves | join(' ') }}
+tran {{ tstep_s }} {{ tstop_s }}{% if tmax_s %} 0 {{ tmax_s }}{% endif %}
+echo "mark = ran"
+rusage totalcputime
+shell sh {{ rss_script }} rss_ran.txt
+eprvcd {{ phase_nets | join(' ') }} > {{ phases_vcd }}
+let timepoints = length(time)
+let t_end_ms = time[length(time) - 1] * 1e3
+meas tran idd_avg avg i(Vdd) from=0 to={{ tstop_s }}
+meas tran shp_int integ v(SHP) from=0 to={{ tstop_s }}
+meas tran shb_int integ v(SHB) from=0 to={{ tstop_s }}
+meas tran vx_end find v(xdut.VX) at={{ tstop_s }}
+meas tran e1_end find v(xdut.E1) at={{ tstop_s }}
+let idd_ua = -idd_avg * 1e6
+let n_shp = shp_int / ({{ vdd_v }} * {{ t_share_s }})
+let n_shb = shb_int / ({{ vdd_v }} * {{ t_share_s }})
+let vx_end_mv = (vx_end - e1_end) * 1e3
+let e1_end_v = e1_end
+echo "timepoints = $&timepoints"
+echo "t_end_ms = $&t_end_ms"
+echo "idd_ua = $&idd_ua"
+echo "n_shp = $&n_shp"
+echo "n_shb = $&n_shb"
+echo "vx_end_mv = $&vx_end_mv"
+echo "e1_end_v = $&e1_end_v"
+rusage accept rejected traniter
+echo "mark = done"
+quit 0
+.endc
+.end

@@ -1,0 +1,380 @@
+"""bench-speed's parsing and reporting (blocks/sensor/benches/speed/run.py) on canned text.
+
+No timing is judged here; the canned logs follow what ngspice 45 printed for the stand-in.
+"""
+
+import importlib.util
+import os
+import re
+import stat
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+SPEED = ROOT / "blocks/sensor/benches/speed"
+spec = importlib.util.spec_from_file_location("bench_speed", SPEED / "run.py")
+bs = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bs)
+
+TSTOP_S = 1e-2
+
+LOG = """\
+Circuit: bench-speed: a stand-in of the sensor front end's size, one 1000-cycle conversion
+mark = loaded
+Total elapsed time (seconds) = 5.500 
+Reducing trtol to 1 for xspice 'A' devices
+Instance: alog   Message: XSPICE time is behind vtime:
+XSPICE 3.703864863932353e-06
+Cosim  4.375e-06
+ Reference value :  9.98518e-03
+Instance: alog   Message: XSPICE time is behind vtime:
+XSPICE 9.109878311037898e-06
+Cosim  9.375000000000001e-06
+No. of Data Rows : 185102
+mark = ran
+Total elapsed time (seconds) = 185.750 
+idd_avg             =  -1.710016e-06 from=  0.000000e+00 to=  1.000000e-02
+timepoints = 185102
+t_end_ms = 10
+idd_ua = 1.71002
+n_shp = 712
+n_shb = 287.99999
+vx_end_mv = 0.387
+e1_end_v = 0.594336
+Accepted timepoints = 185102
+
+Rejected timepoints = 55700
+
+Transient iterations = 895000
+mark = done
+ngspice-45 done
+"""
+
+MEM_LOADED = "vmhwm_kb = 79008\nvmrss_kb = 77200\n"
+MEM_RAN = "vmhwm_kb = 81056\nvmrss_kb = 77952\n"
+
+
+def test_a_good_log_gives_its_figures():
+    fig = bs.parse_log(LOG, TSTOP_S)
+    assert fig["timepoints"] == 185102
+    assert fig["tran_wall_s"] == pytest.approx(180.25)
+    assert fig["n_shp"] + fig["n_shb"] == pytest.approx(1000, abs=1e-4)
+    assert fig["idd_ua"] == pytest.approx(1.71002)
+    assert (fig["rejected"], fig["iterations"], fig["cosim_behind"]) == (55700, 895000, 2)
+
+
+@pytest.mark.parametrize("text,msg", [
+    ("", "marks"),
+    (LOG.replace("mark = done", "mark = dome"), "marks"),
+    (LOG.replace("mark = ran\n", ""), "marks"),
+    (LOG.replace("timepoints = 185102", "timepoints = nan"), "timepoints"),
+    (LOG.replace("idd_ua = 1.71002", "idd_ua = 1.7x"), "idd_ua"),
+    (LOG.replace("n_shb = 287.99999\n", ""), "n_shb: found 0"),
+    (LOG.replace("n_shp = 712\n", "n_shp = 712\nn_shp = 713\n"), "n_shp: found 2"),
+    (LOG.replace("Total elapsed time (seconds) = 5.500 \n", ""), "after the load"),
+    (LOG.replace("= 185.750", "= 5.000"), "not positive"),
+    (LOG.replace("= 185.750", "= 5.500"), "not positive"),       # equal: just past
+    (LOG.replace("Rejected timepoints = 55700\n", ""), "Rejected timepoints: found 0"),
+    (LOG.replace("Transient iterations = 895000", "Transient iterations = -"),
+     "Transient iterations: found 0"),
+    (LOG.replace("timepoints = 185102\nt_end", "timepoints = 1\nt_end"), "fewer than two"),
+    (LOG.replace("e1_end_v = 0.594336", "e1_end_v = inf"), "e1_end_v"),
+    ("Instance: alog   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/2.\n"
+     + LOG, "do not match"),
+])
+def test_a_missing_or_garbled_log_fails(text, msg):
+    with pytest.raises(bs.BenchError, match=msg):
+        bs.parse_log(text, TSTOP_S)
+
+
+def test_a_tran_that_stopped_early_fails():
+    early = LOG.replace("t_end_ms = 10\n", "t_end_ms = 9.9999\n")
+    with pytest.raises(bs.BenchError, match="stopped at"):
+        bs.parse_log(early, TSTOP_S)
+    assert bs.parse_log(LOG.replace("t_end_ms = 10\n", "t_end_ms = 10.000000001\n"), TSTOP_S)
+    late = LOG.replace("t_end_ms = 10\n", "t_end_ms = 10.0001\n")
+    with pytest.raises(bs.BenchError, match="stopped at"):
+        bs.parse_log(late, TSTOP_S)
+
+
+def test_memory_is_the_peak_after_tran_less_the_load():
+    assert bs.parse_mem(MEM_LOADED, MEM_RAN) == pytest.approx((81056 - 77200) / 1024)
+    with pytest.raises(bs.BenchError, match="after the load"):
+        bs.parse_mem("", MEM_RAN)
+    with pytest.raises(bs.BenchError, match="inconsistent"):
+        bs.parse_mem(MEM_LOADED, "vmhwm_kb = 70000\n")
+    assert bs.parse_mem(MEM_LOADED, "vmhwm_kb = 77200\n") == 0      # peak equal to the load
+    with pytest.raises(bs.BenchError, match="inconsistent"):
+        bs.parse_mem(MEM_LOADED, "vmhwm_kb = 77199\n")            # one kB under it
+    with pytest.raises(bs.BenchError, match="after tran"):
+        bs.parse_mem(MEM_LOADED, "rss_error = no ngspice parent\n")
+    with pytest.raises(bs.BenchError, match="inconsistent"):
+        bs.parse_mem("vmrss_kb = 0\n", MEM_RAN)
+
+
+@pytest.mark.parametrize("shp,shb,ok", [
+    (712, 290, True),      # two over: passes
+    (712, 291, False),     # three over: the logic did not run as planned
+    (709, 289, True),
+    (708, 289, False),
+    (1000, 0, False),      # the comparator never toggled
+    (0, 1000, False),
+])
+def test_one_share_a_cycle_and_both_phases(shp, shb, ok):
+    fig = {"n_shp": shp, "n_shb": shb}
+    if ok:
+        bs.check_toggling(fig, 1000)
+    else:
+        with pytest.raises(bs.BenchError):
+            bs.check_toggling(fig, 1000)
+
+
+NETLIST = """\
+title
+.subckt sw d g s b
+XM d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+.ends sw
+.subckt top a b c
+XS1 a b c 0 sw
+XS2 a b c 0 sw
+XP a b c c sky130_fd_pr__pfet_01v8 W=1 L=4
+XC1 a b sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+CW1 a 0 1f
+.ends top
+.end
+"""
+
+
+def test_devices_are_counted_through_the_hierarchy():
+    c = bs.summarize_counts(bs.count_devices(NETLIST, top="top"))
+    assert (c["mos"], c["thick"], c["pfet"], c["mim"], c["wire"]) == (3, 2, 1, 1, 1)
+    assert c["mos_units"] == 3
+    # m= on a kit device and on a subcircuit call both multiply the units, not the instances
+    multi = NETLIST.replace("XS2 a b c 0 sw", "XS2 a b c 0 sw m=3").replace("W=1 L=4", "W=1 L=4 m=10")
+    c = bs.summarize_counts(bs.count_devices(multi, top="top"))
+    assert (c["mos"], c["mos_units"], c["thick"], c["pfet"]) == (3, 14, 2, 1)
+    with pytest.raises(bs.BenchError, match="not in the netlist"):
+        bs.count_devices(NETLIST.replace(".subckt sw d g s b", ".subckt sx d g s b"), top="top")
+    with pytest.raises(bs.BenchError, match="calls itself"):
+        bs.count_devices(NETLIST.replace("XM d g s b sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5",
+                                         "XM d g s b sw"), top="top")
+
+
+def test_the_report_names_both_runs_and_divides_by_the_cycles():
+    fig_a = bs.parse_log(LOG, TSTOP_S)
+    fig_b = bs.parse_log(LOG.replace("= 185.750", "= 183.500"), TSTOP_S)
+    fig_b["tran_mem_mb"] = 3.8
+    fig_a["phase_errors"] = fig_b["phase_errors"] = 0
+    counts = {"mos": 61, "mos_units": 61, "thick": 12, "pfet": 35, "nfet": 14, "pnp": 2,
+              "mim": 210, "wire": 35}
+    text = bs.report(fig_a, 190.0, 80.0, fig_b, counts, "abc1234", 1000)
+    lines = dict(line.split(" = ", 1) for line in text.splitlines())
+    assert len(lines) == len(text.splitlines())          # no figure printed twice
+    assert lines["wall_s_with_load"] == "190.00"
+    assert lines["wall_s_without_load"] == "178.00"          # second run: 183.5 - 5.5
+    assert lines["wall_s_without_load_first_run"] == "180.25"
+    assert lines["timepoints_per_cycle_with_load"] == "185.10"
+    assert lines["peak_mem_mb_without_load"] == "3.8"
+    assert lines["load_s"] == "5.50"
+    assert lines["commit"] == "abc1234"
+    assert lines["rejected_timepoints_per_cycle"] == "55.70"
+    assert lines["newton_iterations_per_timepoint"] == "3.72"    # 895000 / (185102 + 55700) = 3.717
+    assert lines["cosim_behind_notes"] == "2"
+    assert lines["phase_edges_off_grid"] == "0"
+
+
+def test_the_stand_in_has_the_planned_size(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    params = bs.deck_params("phases.so", bs.SAVES, "", 1e-6)
+    text, c = bs.render_deck(params)
+    assert (c["mos"], c["mos_units"], c["thick"], c["pfet"], c["nfet"]) == (61, 61, 12, 35, 14)
+    assert (c["pnp"], c["mim"], c["wire"]) == (2, 210, 35)
+    assert re.search(r"^tran 1e-06 0\.01$", text, re.M)
+    assert re.search(r"^\.lib /pdk/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$", text, re.M)
+    assert re.search(r"^save v\(xdut\.VX\) v\(xdut\.E1\) v\(SHP\) v\(SHB\) i\(Vdd\)$", text, re.M)
+    assert "Counts: 61 MOSFET instances for 61 units" in text
+
+
+def test_the_cuts_change_only_what_they_name(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    base = bs.deck_params("phases.so", bs.SAVES, "", 1e-6)
+    text, c = bs.render_deck(dict(base, tstep_s=5e-6, tmax_s=2e-6))
+    assert re.search(r"^tran 5e-06 0\.01 0 2e-06$", text, re.M)
+    text, c = bs.render_deck(dict(base, merge_fingers=True))
+    assert (c["mos"], c["mos_units"], c["pfet"], c["mim"]) == (45, 61, 19, 210)
+    assert re.search(r"^XMQ2 E2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10$", text, re.M)
+    text, _ = bs.render_deck(dict(base, sets=["xtrtol=7"], options="method=gear"))
+    assert re.search(r"^set xtrtol=7$", text, re.M)
+    assert re.search(r"^\.option method=gear$", text, re.M)
+
+
+def test_phases_counts_the_same_cycles_as_the_bench():
+    verilog = (SPEED / "phases.v").read_text()
+    assert int(re.search(r"parameter N_TOT = (\d+);", verilog).group(1)) == bs.N_TOT
+
+
+def _fake_ngspice(tmp_path, body):
+    exe = tmp_path / "bin" / "ngspice"
+    exe.parent.mkdir()
+    exe.write_text("#!/bin/sh\n" + body)
+    exe.chmod(exe.stat().st_mode | stat.S_IXUSR)
+    return exe.parent
+
+
+@pytest.mark.parametrize("body", [
+    "exit 1\n",                                 # ngspice fails
+    "echo 'mark = loaded'\nexit 0\n",           # ngspice prints no figures
+])
+def test_main_exits_non_zero_when_ngspice_fails(tmp_path, monkeypatch, body):
+    bindir = _fake_ngspice(tmp_path, body)
+    monkeypatch.setattr(bs, "BUILD", tmp_path / "build")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "phases.so").write_text("")   # newer than phases.v: no rebuild
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    assert bs.main(["--cycles", "2"]) == 1
+
+
+def test_main_refuses_to_run_without_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert bs.main(["--cycles", "2"]) == 2
+
+
+# Two cycles as eprvcd wrote them for the stand-in (1 ns unit; the first decision is c1 = 0).
+VCD = """\
+$date December 23, 2026 04:38:47 $end
+$version ngspice 45 $end
+$timescale 1 ns $end
+$var wire 1 ! rst_d $end
+$var wire 1 " pre_d $end
+$var wire 1 # az_d $end
+$var wire 1 $ shp_d $end
+$var wire 1 % shb_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+0%
+$end
+#626
+1!
+1"
+1#
+#4376
+0!
+0"
+0#
+#5626
+1%
+#8126
+0%
+#10626
+1"
+1#
+#14376
+0"
+0#
+#15626
+1$
+#18126
+0$
+"""
+TSTOP2_S = 20e-6
+
+
+def _moved(vcd, old, new):
+    assert vcd.count(old) == 1
+    return vcd.replace(old, new)
+
+
+def test_the_plan_grid_by_hand():
+    exp = bs.expected_phases(TSTOP2_S)
+
+    def ns(changes):
+        return [(round(t * 1e9, 6), v) for t, v in changes]
+    # clock rises at 625 ns + k 1250 ns, outputs 1 ns later; PRE ticks 1-3, share ticks 5-6
+    assert ns(exp["pre"]) == [(626, 1), (4376, 0), (10626, 1), (14376, 0)]
+    assert ns(exp["sh"]) == [(5626, 1), (8126, 0), (15626, 1), (18126, 0)]
+    assert ns(exp["rst"]) == [(626, 1), (4376, 0)]
+    long = bs.expected_phases(1000 / bs.F_CS_HZ)
+    assert sum(v for _, v in long["pre"]) == 1000 and sum(v for _, v in long["sh"]) == 1000
+    assert len(long["rst"]) == 2
+    three = bs.expected_phases(TSTOP2_S, edges=3)
+    rises = {t for t, v in three["pre"] if v}
+    falls = {t for t, v in three["sh"] if not v}
+    assert falls and falls <= rises          # EDGES = 3: PRE rises as the share ends
+
+
+def test_phases_on_the_grid_pass():
+    assert bs.phase_errors(VCD, TSTOP2_S) == 0
+
+
+@pytest.mark.parametrize("late_ns,ok", [(2, True), (3, False), (-2, True), (-3, False)])
+def test_an_edge_just_past_the_tolerance_fails(late_ns, ok):
+    # tolerance: the d_cosim delay (1 ns) plus one VCD unit (1 ns)
+    vcd = _moved(VCD, "#15626\n", f"#{15626 + late_ns}\n")
+    assert (bs.phase_errors(vcd, TSTOP2_S) == 0) == ok
+
+
+def test_a_clock_edge_taken_twice_fails():
+    # the second cycle one tick (1250 ns) early, as d_cosim gave it without CLKB
+    early = {f"#{t}": f"#{t - 1250}" for t in (10626, 14376, 15626, 18126)}
+    vcd = re.sub(r"#\d+", lambda m: early.get(m.group(0), m.group(0)), VCD)
+    assert vcd.count("#9376") == 1 and vcd.count("#16876") == 1
+    # PRE, AZ and the share: each misses its two edges of cycle 2 and has two off the grid
+    assert bs.phase_errors(vcd, TSTOP2_S) == 12
+
+
+def test_both_shares_at_once_or_a_high_start_fail():
+    both = _moved(VCD, "#15626\n1$\n", "#15626\n1$\n1%\n")
+    both = _moved(both, "#18126\n0$\n", "#18126\n0$\n0%\n")
+    assert bs.phase_errors(both, TSTOP2_S) == 1
+    high = _moved(VCD, "$dumpvars\n0!", "$dumpvars\n1!")
+    assert bs.phase_errors(high, TSTOP2_S) == 1
+
+
+@pytest.mark.parametrize("vcd,msg", [
+    ("", "no \\$timescale"),
+    (VCD.replace("$timescale 1 ns $end", "$timescale 2 ns $end"), "timescale"),
+    (VCD.replace("#5626", "#56x6"), "bad time"),
+    (VCD.replace("#5626\n1%", "#5626\nx%"), "shb_d is 'x'"),
+    (VCD.replace("#5626\n1%", "#5626\n1&"), "cannot read"),
+    (VCD.replace("$enddefinitions $end", ""), "enddefinitions"),
+    (VCD.replace("$var wire 1 % shb_d $end\n", ""), "cannot read"),
+])
+def test_a_garbled_phases_vcd_fails(vcd, msg):
+    with pytest.raises(bs.BenchError, match=msg):
+        bs.phase_errors(vcd, TSTOP2_S)
+
+
+def test_a_phases_vcd_without_a_net_fails():
+    vcd = VCD.replace("$var wire 1 % shb_d $end\n", "").replace("1%\n", "").replace("0%\n", "")
+    with pytest.raises(bs.BenchError, match="lacks shb_d"):
+        bs.phase_errors(vcd, TSTOP2_S)
+
+
+LOG2 = (LOG.replace("timepoints = 185102", "timepoints = 410").replace("t_end_ms = 10", "t_end_ms = 0.02")
+        .replace("n_shp = 712", "n_shp = 1").replace("n_shb = 287.99999", "n_shb = 1"))
+
+
+@pytest.mark.parametrize("vcd,rc", [(VCD, 0), (VCD.replace("#15626", "#14376"), 1)])
+def test_main_prints_its_figures_and_judges_the_phases(tmp_path, monkeypatch, capsys, vcd, rc):
+    (tmp_path / "canned.log").write_text(LOG2)
+    (tmp_path / "canned.vcd").write_text(vcd)
+    bindir = _fake_ngspice(tmp_path, f"""cat {tmp_path}/canned.log
+cp {tmp_path}/canned.vcd phases.vcd
+printf 'vmhwm_kb = 79008\\nvmrss_kb = 77200\\n' > rss_loaded.txt
+printf 'vmhwm_kb = 81056\\nvmrss_kb = 77952\\n' > rss_ran.txt
+""")
+    monkeypatch.setattr(bs, "BUILD", tmp_path / "build")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "phases.so").write_text("")
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    assert bs.main(["--cycles", "2"]) == rc
+    out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+    assert out["n_cycles"] == "2" and out["timepoints_per_cycle_without_load"] == "205.00"
+    assert (out["phase_edges_off_grid"] == "0") == (rc == 0)

@@ -51,7 +51,9 @@ one share per cycle, prints its figures and exits 1.
     python3 blocks/sensor/benches/speed/run.py        # what `make bench-speed` runs
 
 Run at commit c07b2cb, with the bench files uncommitted at that commit:
-`blocks/sensor/benches/speed/*` and `tests/test_bench_speed.py`. The machine has 2 cores, another
+`blocks/sensor/benches/speed/*` and `tests/test_bench_speed.py`. They were committed in e3086a6 as
+they ran, but for two edits to run.py made after the runs (one line split, one docstring
+sentence; the deck and what it prints are the same). The machine has 2 cores, another
 job was using the other core, and the runs were started under `nice -n 10`. Exit 0.
 
 | figure | value |

@@ -7,12 +7,12 @@ the finding, or the later work item that will; "status" says whether that has be
 | finding | in a line | covered by | status |
 |---|---|---|---|
 | R-1 | The recursion_match budget did not close; it is re-derived per cycle (one count is 0.086 fC a cycle), with half-size dummy switches and a bench per line | open: switches and injection bench (capacitor-array item), comparator offset and kickback benches (comparator item). The second review's case 2 (the VX-side dummies cannot cancel the charge left on VX) bears on this row; see the project's record of that review | open |
-| R-2 | Conversion and CI time were over budget | `make bench-speed` on a stand-in of the front end's size (docs/bench-speed.md); `.ci/run` prints the core count and the minutes of each stage. The real block's timing: open, conversion-bench item | stand-in measured; real block open |
+| R-2 | Conversion and CI time were over budget | `make bench-speed` on a stand-in of the front end's size (docs/bench-speed.md, commit e3086a6's bench): about 104 s a conversion with the model load and 93 to 111 s without, five times the plan's 20 s; four attempts listed there, the best 45 s with a loosened step tolerance whose effect on the count is open. It also found d_cosim taking clock edges twice, now guarded in the stand-in's logic and written into the conversion bench's open item. `.ci/run` prints the core count and the minutes of each stage. The real block's timing: open, conversion-bench item | not met: brief:budget/conversion_seconds |
 | R-3 | No way to run the front end on a boosted gate rail; the thick-oxide switch gates are ports | open: sensor_frontend (ports) and gate booster items; the second review's case 3 adds ports for the inverted phases | open |
 | R-4 | The before-extraction gate broke the open-items rules | open: transfer and before-extraction item; signoff/pending holds brief:schematic/ROW rows until then | open |
 | R-5 | The centroid fault could not be caught as planned; one rule (half a pitch plus one grid step, per axis) for generator and check | the rule is one function (`sharebal.primitives.pattern`), used by the BJT-array and mirror generators; tests/test_pattern.py holds it at exactly half a pitch plus a grid step (passes) and just past (fails), groups in both orders. The centroid check and its fault: open (primitives' sweep item) | rule done; check and fault open |
 | R-6 | Deleting the guard ring would not fail the ring check; the guard ring is one closed VSS loop outside the device cells | the BJT array draws its p-tap guard ring as one closed loop on VSS outside the pnp cells (`sharebal.primitives.rings`). The ring check and the guard_ring_deleted fault: open (ring-check item) | ring drawn; check and fault open |
 | R-7 | The area budget left out the dummies and the autozero capacitors | open: capacitor-array item (floorplan figure) | open |
 | R-8 | The booster's rows need about 100 pF | open: gate booster item | open |
-| R-9 | Work items were far larger than three hours | this item ends in `signoff run signoff/sensor.toml --only drawn -v` (ptat_core passed in drc, lvs and pex); the whole run is CI's | applied to this item |
+| R-9 | Work items were far larger than three hours | this item ends in `signoff run signoff/sensor.toml --only drawn -v` with ptat_core passed in drc, lvs and pex (docs/ptat_core.md names the run); the whole run is CI's, and ends SIGNOFF OPEN on the specification's rows only | applied to this item |
 | R-10 | Lesser findings: E1 one net and one label; a build entry for each patch fault; CI fails on SIGNOFF ERROR and on a missing configuration; the wide-range stretch rows expected to miss without the booster | E1 is one port and one label of ptat_core; the Makefile's `signoff-all` fails on any non-zero exit of signoff (FAIL 1, ERROR 2) and on a missing configuration of its list; build entries: open (ring-check item, first faults); wide-range rows: open (transfer item) | partly done |

@@ -2,7 +2,7 @@
 
 Each PNG here is a generated file: `make pictures` draws it from the primitive's default GDS in
 build/gds/ with `python -m sharebal.views.picture` (KLayout's layout view with the kit's layer
-colours). They are remade by that command and are not edited by hand.
+colours). `make pictures` remakes them; a change goes into the generator or the primitive.
 
 | picture | primitive | drawn from |
 |---|---|---|

@@ -122,7 +122,7 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
     c = blk.cell
 
     # -- the column: place each device, top (first) to bottom, and note its port boxes
-    placed = []  # (Dev, {port: Box in our frame}, cell Box)
+    placed = []  # (Dev, {port: Box in our frame}, cell Box in our frame)
     y = 0.0
     well_boxes = []
     last_kind = None
@@ -138,7 +138,7 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
         x0 = geo["diff"].x2 if dev.flip else 0.0
         trans = blk.place(blkd, x0, y0, rot=180 if dev.flip else 0, mirror=dev.flip)
         ports = {p: box.transformed(trans) for p, (_, box) in blkd.ports.items()}
-        placed.append((dev, ports, cell.transformed(trans), geo, trans))
+        placed.append((dev, ports, cell.transformed(trans)))
         if geo["well"] is not None:
             well_boxes.append(geo["well"].transformed(trans))
         y = round(y0 + cell.y1, 6)
@@ -152,7 +152,7 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
                      max(b.x2 for b in well_boxes), max(b.y2 for b in well_boxes))
 
     # -- local joins: sources on the supply to their own body tap; diode N2's gate to its drain
-    for dev, ports, _, geo, trans in placed:
+    for dev, ports, _ in placed:
         if dev.s == dev.b:
             s, b = ports["S"], ports["B"]
             draw.rect(c, tech.MET1, draw.Box(s.x1, b.y1, s.x2, s.y2))  # met1, source strap down to the tap
@@ -161,8 +161,8 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
             draw.rect(c, tech.MET1, draw.Box(min(g.x2, d.x2), g.y1, max(g.x1, d.x1), g.y2))  # met1, gate to drain
 
     # -- which terminal leaves on which side: gate and source (and body) on the gate's side, drain on the other
-    stubs = []  # (net, side, port Box, dev)
-    for dev, ports, _, geo, trans in placed:
+    stubs = []  # (net, side, port Box, Dev, the Dev's port boxes)
+    for dev, ports, _ in placed:
         gate_side = "R" if dev.flip else "L"
         drain_side = "L" if dev.flip else "R"
         terms = [("G", dev.g, gate_side), ("D", dev.d, drain_side), ("B", dev.b, "L")]
@@ -225,7 +225,7 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
     # -- the mirror above the column, its left edge at the outermost left trunk
     top = max(p[2].y2 for p in placed)
     mb = mir.bbox()
-    mx = round(min(x for x, _ in trunk_x.values()) - 0.0, 6)
+    mx = min(x for x, _ in trunk_x.values())
     my = round(top + MIRROR_GAP - mb.y1, 6)
     mtrans = blk.place(mir, mx, my)
     mports = {p: box.transformed(mtrans) for p, (_, box) in mir.ports.items()}
@@ -240,7 +240,7 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
     for (n, side), (tx1, tx2) in trunk_x.items():
         ys = reach[(n, side)]
         draw.rect(c, tech.MET2, draw.Box(tx1, min(ys), tx2, max(ys)))  # met2 trunk
-    wells = draw.Box(min(wells.x1, mx), wells.y1, max(wells.x2, mx + mb.x2), round(my + 0.0, 6))
+    wells = draw.Box(min(wells.x1, mx), wells.y1, max(wells.x2, round(mx + mb.x2, 6)), my)
     draw.rect(c, tech.NWELL, wells)  # joins the PMOS wells and the mirror's well
 
     # -- ports

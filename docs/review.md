@@ -11,7 +11,7 @@ the finding, or the later work item that will; "status" says whether that has be
 | R-3 | No way to run the front end on a boosted gate rail; the thick-oxide switch gates are ports | open: sensor_frontend (ports) and gate booster items; the second review's case 3 adds ports for the inverted phases | open |
 | R-4 | The before-extraction gate broke the open-items rules | open: transfer and before-extraction item; signoff/pending holds brief:schematic/ROW rows until then | open |
 | R-5 | The centroid fault could not be caught as planned; one rule (half a pitch plus one grid step, per axis) for generator and check | the rule is one function (`sharebal.primitives.pattern`), used by the BJT-array and mirror generators; tests/test_pattern.py holds it at exactly half a pitch plus a grid step (passes) and just past (fails), groups in both orders. The centroid check and its fault: open (primitives' sweep item) | rule done; check and fault open |
-| R-6 | Deleting the guard ring would not fail the ring check; the guard ring is one closed VSS loop outside the device cells | the BJT array draws its p-tap guard ring as one closed loop on VSS outside the pnp cells (`sharebal.primitives.rings`). The ring check and the guard_ring_deleted fault: open (ring-check item) | ring drawn; check and fault open |
+| R-6 | Deleting the guard ring would not fail the ring check; the guard ring is one closed VSS loop outside the device cells | the BJT array draws its p-tap guard ring as one closed loop on VSS outside the pnp cells (`sharebal.primitives.rings`). The ring check `python -m sharebal.checks.rings CELL.gds` leaves the device cells out, so a pnp's own collector ring does not count, and asks for one closed p-tap loop (tap, PSDM, li, met1 with licon and mcon) whose met1 reaches the VSS label and whose hole holds every PNPID marker; tests/test_rings.py draws each failing case (device rings only, a one-grid-step gap in each layer, another net, a dummy outside, a crossing, two loops) and passes the real ptat_core; `make test` runs it on the built ptat_core (`make check-rings`). Fault guard_ring_deleted (tests/faults/) is caught by it in `signoff run signoff/sensor.toml --only faults`. n-well guard rings (architecture 8.2) are not checked yet | done for the p-tap ring; n-well rings open |
 | R-7 | The area budget left out the dummies and the autozero capacitors | open: capacitor-array item (floorplan figure) | open |
 | R-8 | The booster's rows need about 100 pF | open: gate booster item | open |
 | R-9 | Work items were far larger than three hours | this item ends in `signoff run signoff/sensor.toml --only drawn -v` with ptat_core passed in drc, lvs and pex (docs/ptat_core.md names the run); the whole run is CI's, and ends SIGNOFF OPEN on the specification's rows only | applied to this item |

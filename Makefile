@@ -21,7 +21,7 @@ build:
 signoff: build
 	@$(call TIMED,signoff run signoff/sensor.toml,signoff sensor)
 
-test: install pytest build signoff-all pending
+test: install pytest build check-rings signoff-all pending
 
 pytest:
 	@$(call TIMED,$(PYTHON) -m pytest -q,pytest)
@@ -39,6 +39,17 @@ pending:
 
 bench-speed:
 	$(PYTHON) blocks/sensor/benches/speed/run.py
+
+# The project's ring check (design review R-6) on the built ptat_core.
+.PHONY: check-rings
+check-rings: build
+	$(PYTHON) -m sharebal.checks.rings build/gds/ptat_core.gds
+
+# Characterisation of ptat_core over temperature and corners, and its start-up: writes
+# docs/characterisation/ptat_core.{csv,md} and ptat_core_{tt,ss,ff}.png (generated files, committed).
+.PHONY: characterise-core
+characterise-core:
+	$(PYTHON) blocks/sensor/benches/characterise_core.py
 
 # Pictures of each primitive's default for docs/primitives/ (generated files, committed).
 PICTURES := bjt_array mirror bias

@@ -53,5 +53,27 @@ violation), lvs (29 devices and 4 ports match) and pex (330.5 fF of wiring; 3163
 The reference's column is sparse (one device to a row, about 43 x 40 um); a denser floorplan is
 left for later.
 
-Not done here: start-up and temperature sweeps at each corner, the mirror's ratio bench and the
-ring check; they are later items (the BJT array's ring check and ptat_core characterisation).
+Over -40 to 125 C at each corner, on both netlists, and the start-up from a VDD ramp: see
+"ptat_core: characterisation over temperature and corners" (docs/characterisation/ptat_core.md,
+made by `make characterise-core`). The mirror's own ratio bench (primitives configuration) is a
+later item.
+
+## Supply dependence (a known weakness)
+
+The triode devices' gates are on VSS, so their resistance follows VDD, and so does the current.
+`signoff sim signoff/sensor.toml core --at vdd=1.62,1.8,1.98` (extracted, 27 C, commit 776eda5):
+
+| corner | iq1_na at 1.62 / 1.8 / 1.98 V | vbe1_v at 1.62 / 1.8 / 1.98 V | dvbe_mv at 1.62 / 1.98 V |
+|---|---|---|---|
+| tt | 74.175 / 102.72 / 135.38 | 0.5933 / 0.60184 / 0.60908 | -60.302 / -60.271 |
+| ss | 64.373 / 89.945 / 120.13 | 0.59367 / 0.60246 / 0.61006 | -60.356 / -60.307 |
+| ff | 84.227 / 115.86 / 151.27 | 0.59186 / 0.60022 / 0.6072 | -60.257 / -60.232 |
+
+dv barely moves, but vBE1 moves by about 8.5 mV for 10 % of supply, which the readout takes as
+about 4 K (vBE1 falls by about 2 mV/K). The specification holds VDD at 1.8 V in every row, so no
+row sees this; a user who feeds the sensor from a noisy or drooping rail would. A reference whose
+triode gates sit at a voltage that does not follow VDD would cut it; not tried here.
+
+The start-up bench also showed, in waveforms looked at during its making (not kept), the
+currents overshooting to 10 to 21 times their final values near the end of the ramp before they
+settle; the settling times are in the characterisation page.

@@ -219,7 +219,7 @@ def canned_raw(tmp_path, finals=UNITS, settle_s=12e-6):
     names = ["time", "v(e1)"] + [PNP.format(n) for n in finals]
     cols = [T, np.full_like(T, 0.6)] + [np.clip(T / settle_s, 0, 1) * f for f in finals.values()]
     write_raw(tmp_path / "startup.raw", names, np.column_stack(cols))
-    (tmp_path / "run.log").write_text(case("startup_run.log"))
+    (tmp_path / "run.log").write_text(case("startup_run_log.txt"))
 
 
 def test_canned_log_sums_each_emitters_units(tmp_path):
@@ -300,7 +300,7 @@ def test_post_script_fails_on_missing_or_garbled_input(tmp_path, spoil, capsys):
     elif spoil == "no log":
         (tmp_path / "run.log").unlink()
     else:
-        (tmp_path / "run.log").write_text(case("startup_run.log").replace(" ie ", " ix "))
+        (tmp_path / "run.log").write_text(case("startup_run_log.txt").replace(" ie ", " ix "))
     assert ch.main(["post-startup", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 

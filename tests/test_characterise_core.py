@@ -396,7 +396,7 @@ def test_hand_value_of_the_constants():
 # ---- the whole characterisation on canned signoff output -----------------------------------------
 
 def fake_signoff(core_case, rc=0):
-    def run(cmd, **kwargs):
+    def run(cmd):
         if cmd[:2] != ["signoff", "sim"]:
             raise AssertionError(f"unexpected command {cmd}")
         text = case("startup_good.txt") if "core_startup" in cmd else case(core_case)
@@ -413,7 +413,7 @@ def canned(monkeypatch, tmp_path):
 
 
 def test_whole_run_writes_every_file(canned, tmp_path):
-    canned.setattr(ch.subprocess, "run", fake_signoff("core_good.txt"))
+    canned.setattr(ch, "run_command", fake_signoff("core_good.txt"))
     assert ch.characterise() == 0
     out = tmp_path / ch.OUT
     assert len(ch.read_csv(out / "ptat_core.csv")) == 2 * (15 + 9)
@@ -424,15 +424,15 @@ def test_whole_run_writes_every_file(canned, tmp_path):
 @pytest.mark.parametrize("core_case,rc", [("core_error.txt", 1), ("core_missing_figure.txt", 0),
                                           ("core_good.txt", 2)])
 def test_a_failed_run_or_a_missing_figure_fails_and_writes_nothing(canned, tmp_path, core_case, rc, capsys):
-    canned.setattr(ch.subprocess, "run", fake_signoff(core_case, rc))
+    canned.setattr(ch, "run_command", fake_signoff(core_case, rc))
     assert ch.characterise() == 1
     assert not (tmp_path / ch.OUT).exists()
     assert "nothing written" in capsys.readouterr().err
 
 
 def test_signoff_missing_fails(canned, tmp_path):
-    def missing(cmd, **kwargs):
+    def missing(cmd):
         raise FileNotFoundError("signoff")
-    canned.setattr(ch.subprocess, "run", missing)
+    canned.setattr(ch, "run_command", missing)
     assert ch.characterise() == 1
     assert not (tmp_path / ch.OUT).exists()

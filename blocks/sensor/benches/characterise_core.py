@@ -361,11 +361,16 @@ def sim_command(bench, temps_c, schematic):
     return cmd + (["--schematic"] if schematic else [])
 
 
+def run_command(cmd):
+    """One signoff sim run from the project's root: a CompletedProcess with its text output."""
+    return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+
+
 def run_sim(bench, temps_c, schematic, figures):
     cmd = sim_command(bench, temps_c, schematic)
     print("$ " + " ".join(cmd), flush=True)
     try:
-        run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        run = run_command(cmd)
     except OSError as err:
         return {}, [f"{' '.join(cmd)} could not run: {err}"]
     sys.stdout.write(run.stdout)

@@ -51,6 +51,12 @@ check-rings: build
 characterise-core:
 	$(PYTHON) blocks/sensor/benches/characterise_core.py
 
+# The tt vBE table of the kit's pnp_05v5 W3p40L3p40 for sharebal.sizing (one ngspice run, -40 to 125 C
+# in 5 K steps): writes sharebal/data/vbe_pnp_05v5_tt.csv (a generated file, committed).
+.PHONY: vbe-table
+vbe-table:
+	$(PYTHON) blocks/sensor/benches/vbe_table/make_table.py
+
 # Pictures of each primitive's default for docs/primitives/ (generated files, committed).
 PICTURES := bjt_array mirror bias
 pictures:

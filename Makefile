@@ -57,6 +57,11 @@ characterise-core:
 vbe-table:
 	$(PYTHON) blocks/sensor/benches/vbe_table/make_table.py
 
+# The capacitor-set study of the sizing code (sensor paper, Section III): docs/study/ (generated, committed).
+.PHONY: study
+study:
+	$(PYTHON) blocks/sensor/benches/studies/capacitor_sets.py
+
 # Pictures of each primitive's default for docs/primitives/ (generated files, committed).
 PICTURES := bjt_array mirror bias
 pictures:

@@ -38,6 +38,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sharebal import provenance
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 _spec = importlib.util.spec_from_file_location("core_currents", HERE / "core_currents.py")
@@ -388,14 +390,10 @@ def run_sim(bench, temps_c, schematic, figures):
 
 def commit_note():
     """(short commit, note on uncommitted files that bear on the run, or '')."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise CharacteriseError(f"git rev-parse failed: {head.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain", "--", "sharebal", "blocks/sensor", CONFIG, "Makefile"],
-                            cwd=ROOT, capture_output=True, text=True)
-    changed = sorted({line[3:] for line in status.stdout.splitlines() if line.strip()})
-    note = f"; uncommitted then: {', '.join(changed)}" if changed else ""
-    return head.stdout.strip(), note
+    try:
+        return provenance.commit_note(ROOT, ["sharebal", "blocks/sensor", CONFIG, "Makefile"])
+    except RuntimeError as err:
+        raise CharacteriseError(str(err)) from None
 
 
 def table_rows(core, startup):

@@ -20,17 +20,15 @@ figure cannot be computed.
 """
 
 import importlib.util
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from sharebal import provenance, sizing
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[3]
-sys.path.insert(0, str(ROOT))
-
-from sharebal import sizing  # noqa: E402  (the project's root, when run as a script)
 
 TABLE = ROOT / "sharebal/data/vbe_pnp_05v5_tt.csv"
 OUT = ROOT / "docs/study"
@@ -101,13 +99,11 @@ def readout(model, cx, tmin, tmax, npoints, how="recursion", n_tot=N_TOT):
 
 
 def commit_note():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise StudyError("git rev-parse failed: no commit to name")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "sharebal", "blocks/sensor/benches/studies"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.split("\n")
-    changed = sorted(line[3:] for line in dirty if line.strip())
-    return head.stdout.strip(), (f"; uncommitted then: {', '.join(changed)}" if changed else "")
+    """(short commit, note on uncommitted files that bear on the study, or '')."""
+    try:
+        return provenance.commit_note(ROOT, ["sharebal", "blocks/sensor/benches/studies"])
+    except RuntimeError as err:
+        raise StudyError(str(err)) from None
 
 
 def plots(t, results, ours_reads, stamp, out):

@@ -31,6 +31,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from sharebal import provenance
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[3]
 DECK = HERE / "vbe_table.sp"
@@ -233,16 +235,10 @@ def parse_output(text, temps_c):
 
 def commit_note():
     """(short commit, note on uncommitted files of this folder, or '')."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise VbeTableError(f"git rev-parse failed: {head.stderr.strip()}")
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--",
-                             str(HERE.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
-    if status.returncode != 0:
-        raise VbeTableError(f"git status failed: {status.stderr.strip()}")
-    changed = sorted({line[3:] for line in status.stdout.splitlines() if line.strip()})
-    note = f"; uncommitted then: {', '.join(changed)}" if changed else ""
-    return head.stdout.strip(), note
+    try:
+        return provenance.commit_note(ROOT, [HERE.relative_to(ROOT)])
+    except RuntimeError as err:
+        raise VbeTableError(str(err)) from None
 
 
 def format_row(row):

@@ -13,12 +13,12 @@ def test_schematic_chain_and_p2():
     text = reference().spice()
     body = text[text.index(".subckt bias "):]
     # P2 is k units of the mirror's unit, written as m devices of the unit's width (as extracted)
-    assert "XP2 N G X VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=8" in body
+    assert "XP2 N PB X VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=8" in body
     # the triode chain runs VDD -> R1 -> X, every gate on VSS
     assert "XR1 R1 VSS VDD VDD" in body and "XR2 X VSS R1 VDD" in body
-    # start-up: the switch pulls G (the diode's gate) down from RI
-    assert "XS G RI VSS VSS" in body
-    assert re.search(r"^Xmir VDD G OUT1 OUT2 bias_mirror$", body, re.M)
+    # start-up: the switch pulls PB (the diode's gate) down from RI
+    assert "XS PB RI VSS VSS" in body
+    assert re.search(r"^Xmir VDD PB OUT1 OUT2 bias_mirror$", body, re.M)
 
 
 def test_p2_fingers_add_up_to_k():
@@ -48,4 +48,4 @@ def test_longest_modelled_chain_device_is_drawn():
 
 def test_ports_labelled_in_the_written_gds(tmp_path):
     _, _, labels = read_back(reference().write_gds(tmp_path / "bias.gds"), (tech.MET1, tech.MET2))
-    assert set(labels) == {"VDD", "VSS", "OUT1", "OUT2"}
+    assert set(labels) == {"VDD", "VSS", "OUT1", "OUT2", "PB"}

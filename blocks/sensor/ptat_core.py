@@ -5,14 +5,16 @@
 The reference and its 1:1:10 mirror (sharebal.primitives.reference, cell
 bias) sit above the pnp array (sharebal.primitives.bjt_array): OUT1 feeds Q1's
 emitters (E1, about 100 nA), OUT2 Q2's (E2, about 1 uA); bases and
-collectors are on VSS. Ports VDD, VSS, E1 and E2 are labelled on metal in
-the top cell. The schematic comes from sharebal/netlist/ptat_core.spice.j2.
+collectors are on VSS. PB, the reference's mirror gate, leaves at the left
+edge for the bias of other PMOS devices. Ports VDD, VSS, E1, E2 and PB are
+labelled on metal in the top cell. The schematic comes from
+sharebal/netlist/ptat_core.spice.j2.
 """
 
 from sharebal import draw, netlist, tech
 from sharebal.block import Block
 from sharebal.primitives.bjt_array import bjt_array
-from sharebal.primitives.reference import reference
+from sharebal.primitives.reference import RAIL, reference
 
 K_OUT2 = 10  # Q2's current over Q1's (the specification's 100 nA and 1 uA)
 BIAS_GAP = 1.0  # um, the array's guard ring to the reference's VSS rail
@@ -21,7 +23,7 @@ WIRE_GAP = 0.60  # um, emitter wires to the blocks beside them (m2.2 0.14)
 
 
 def ptat_core(name="ptat_core"):
-    """The sensing core as a Block: ports VDD (met1), VSS (met1), E1 and E2 (met2)."""
+    """The sensing core as a Block: ports VDD (met1), VSS (met1), E1, E2 and PB (met2)."""
     arr = bjt_array()
     bias = reference(k_out2=K_OUT2)
     q1 = len(arr.groups["1"])
@@ -59,10 +61,19 @@ def ptat_core(name="ptat_core"):
     e2_wire = draw.Box(round(right - WIRE, 6), e2.y1, right, out2.y2)
     draw.rect(c, tech.MET2, draw.Box(e2.x1, e2.y1, right, round(e2.y1 + WIRE, 6)))
 
+    # PB: the G trunk's foot out to the left on met1, under the E1 wire, up to a met2 pin
+    # The bridge needs no via on the trunk because the reference's G rail lands on the trunk's foot.
+    trunk = b_ports["PB"]
+    pin_x1 = round(left - WIRE_GAP - WIRE, 6)
+    pb_pin = draw.Box(pin_x1, trunk.y1, round(pin_x1 + WIRE, 6), round(trunk.y1 + RAIL, 6))
+    draw.rect(c, tech.MET1, draw.Box(pin_x1, pb_pin.y1, trunk.x2, pb_pin.y2))
+    draw.via12(c, pb_pin)
+
     blk.add_port("VDD", tech.MET1, b_ports["VDD"])
     blk.add_port("VSS", tech.MET1, rail)
     blk.add_port("E1", tech.MET2, e1_wire)
     blk.add_port("E2", tech.MET2, e2_wire)
+    blk.add_port("PB", tech.MET2, pb_pin)
     return blk
 
 

@@ -15,8 +15,8 @@ its net, in a channel left or right of the column; a net with trunks on both
 sides is joined by a met1 rail under the column. The mirror sits above the
 column; its VDD bar meets the VDD trunk, its IN bar runs on met2 to the G
 trunk, and its output bars run on met2 to the right edge (ports OUT1,
-OUT2). The lowest rail is VSS (port). One n-well covers the mirror and the
-PMOS devices.
+OUT2). The lowest rail is VSS (port). The G trunk, outermost at the left
+edge, is port PB. One n-well covers the mirror and the PMOS devices.
 """
 
 from dataclasses import dataclass
@@ -105,7 +105,7 @@ def _spice(name, mirror_name, k_out2, devs, n_r, n_ip, k, m_inv):
 
 def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r=15.5, n_r=2, w_n=1.0,
               l_n=8.0, m_inv=2, w_ip=0.42, l_ip=15.5, n_ip=2, w_s=0.42, l_s=1.0):
-    """The current reference and its 1:1:k_out2 output mirror as a Block (ports VDD, VSS, OUT1, OUT2).
+    """The current reference and its 1:1:k_out2 output mirror as a Block (ports VDD, VSS, OUT1, OUT2, PB).
 
     k: P2's width over the diode unit's (P2 is k x w_unit wide, l_unit long);
     w_unit, l_unit (um): the mirror's unit and P2's length; w_r, l_r (um), n_r:
@@ -252,4 +252,6 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
     blk.add_port("VDD", tech.MET1, vdd_bar)
     vss = rail_y["VSS"]
     blk.add_port("VSS", tech.MET1, draw.Box(trunk_x[("VSS", "L")][0], vss[0], trunk_x[("VSS", "R")][1], vss[1]))
+    g_reach = reach[("G", "L")]
+    blk.add_port("PB", tech.MET2, draw.Box(gx1, min(g_reach), gx2, max(g_reach)))
     return blk

@@ -2,7 +2,7 @@
 * Figures: vbe1_v, vbe2_v, dvbe_mv (this deck); iq1_na, iq2_ua, ratio_q2_q1 (post script core_currents.py,
 * which sums the emitter currents of the pnp devices whose vBE is that of E1 or of E2).
 Vdd VDD 0 {vdd}
-Xdut VDD 0 E1 E2 ptat_core
+Xdut VDD 0 E1 E2 PB ptat_core
 .control
 op
 let vbe1_v = v(E1)

@@ -14,7 +14,7 @@
 .param t_ramp_us = 10
 .options savecurrents method=gear
 Vdd VDD 0 pwl(0 0 {t_ramp_us * 1e-6} {vdd})
-Xdut VDD 0 E1 E2 ptat_core
+Xdut VDD 0 E1 E2 PB ptat_core
 .control
 tran 20n 100u 0 20n
 show q : vbe ie

@@ -2,8 +2,10 @@
 
 The cell `ptat_core` (built by `python -m sharebal.build blocks/sensor/ptat_core.py`) holds the
 resistor-less current reference, its 1:1:10 PMOS output mirror and the pnp array of Q1 and Q2.
-Ports: VDD, VSS (met1), E1, E2 (met2), labelled in the top cell. Schematic: the templates
+Ports: VDD, VSS (met1), E1, E2, PB (met2), labelled in the top cell. Schematic: the templates
 `sharebal/netlist/ptat_core.spice.j2`, `bias.spice.j2`, `mirror.spice.j2`, `bjt_array.spice.j2`.
+PB is the output mirror's gate (about 100 nA per mirror unit at tt, 27 C). Connect only gates to
+it, because any current drawn from PB changes the reference's current.
 
 ## Circuit
 

@@ -33,7 +33,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-CAPM = (89, 44)
+CAPM = (89, 44)  # MiM capacitor top plate (over met3)
+LVTN = (125, 44)  # low-VT implant
 PNP_ID = (82, 44)  # bipolar pnp marker (PNPID)
 BOUNDARY = (235, 4)  # prBoundary
 
@@ -96,6 +97,35 @@ IMPLANT_WIDTH = 0.38  # nsd.1 / psd.1
 IMPLANT_SPACE = 0.38  # nsd.2 / psd.2
 IMPLANT_ENC_DIFF = 0.125  # nsd.5a / psd.5a
 IMPLANT_ENC_TAP = 0.125  # nsd.5b / psd.5b
+LVTN_WIDTH = 0.38  # lvtn.1a
+LVTN_SPACE = 0.38  # lvtn.2
+LVTN_GATE_SPACE = 0.18  # lvtn.3a (lvtn to a gate outside it)
+LVTN_PFET_SPACE_SD = 0.235  # lvtn.3b (lvtn to a pfet outside it, along the S/D direction)
+LVTN_ENC_GATE = 0.18  # lvtn.4b
+LVTN_HVTP_SPACE = 0.38  # lvtn.9 (no overlap)
+NWELL_ENC_LVTN = 0.38  # lvtn.10 (coincident edges are exempt)
+LVTN_AREA = 0.265  # lvtn.13 (um2)
+LVT_PFET_L_MIN = 0.35  # poly.1b (channel length of a pfet in lvtn)
+MET3_WIDTH = 0.30  # m3.1
+MET3_SPACE = 0.30  # m3.2
+MET3_AREA = 0.24  # m3.6 (um2)
+VIA3_SIZE = 0.20  # via3.1 (least and largest)
+VIA3_SPACE = 0.20  # via3.2
+MET3_ENC_VIA3 = 0.06  # via3.4
+MET3_ENC_VIA3_END = 0.09  # via3.5 (one of two adjacent sides)
+MET4_WIDTH = 0.30  # m4.1
+MET4_SPACE = 0.30  # m4.2
+MET4_ENC_VIA3 = 0.065  # m4.3
+MET4_AREA = 0.24  # m4.4a (um2)
+CAPM_WIDTH = 1.0  # capm.1
+CAPM_SPACE = 0.84  # capm.2a
+CAPM_BOTTOM_PLATE_SPACE = 1.2  # capm.2b (bottom plate to bottom plate)
+MET3_ENC_CAPM = 0.14  # capm.3
+CAPM_ENC_VIA3 = 0.14  # capm.4
+CAPM_VIA3_SPACE = 0.14  # capm.5 (via3 outside the capm)
+CAPM_ASPECT_MAX = 20.0  # capm.6 (length / width)
+CAPM_VIA2_SPACE = 0.14  # capm.8 (no overlap)
+CAPM_MET3_SPACE = 0.5  # capm.11 (to met3 not under the capm)
 
 # cut layers: size, spacing, enclosure by the layer below (all sides, one pair
 # of opposite sides) and by the layer above (all sides, one pair)

@@ -85,3 +85,57 @@ def test_bad_parameters_are_refused_by_name(args, param):
 def test_bad_finger_count_is_refused(nf):
     with pytest.raises(ValueError, match="^nf"):
         mos("pfet", 1.0, 0.5, nf)
+
+
+def _dbu(x_um):
+    return tech.dbu(x_um)
+
+
+@pytest.mark.parametrize("w,l,nf", [(1.0, 0.5, 1), (4.0, 0.5, 1), (2.0, 1.0, 2), (0.42, 0.35, 3)])
+def test_lvt_implant_covers_the_diffusion_by_lvtn_4b(tmp_path, w, l, nf):
+    """pfet_lvt: one LVTN over the diffusion, every gate enclosed by lvtn.4b, all of it in the n-well."""
+    ly, region, labels = read_back(mos("pfet_lvt", w, l, nf).write_gds(tmp_path / "m.gds"))
+    lvtn, diff = region(tech.LVTN), region(tech.DIFF)
+    gates = region(tech.POLY) & diff
+    assert lvtn.count() == 1 and gates.count() == nf
+    assert (diff - lvtn).is_empty()
+    assert lvtn.enclosing_check(gates, _dbu(tech.LVTN_ENC_GATE)).is_empty()  # lvtn.4b
+    assert not lvtn.enclosing_check(gates, _dbu(tech.LVTN_ENC_GATE) + 1).is_empty()  # and no more across
+    b, d = lvtn.bbox(), diff.bbox()
+    assert (d.left - b.left, b.right - d.right, d.bottom - b.bottom, b.top - d.top) == (_dbu(tech.LVTN_ENC_GATE),) * 4
+    assert min(b.width(), b.height()) >= _dbu(tech.LVTN_WIDTH)  # lvtn.1a
+    # lvtn.10: the n-well's edges either coincide with the LVTN's or lie 0.38 um past them
+    well = region(tech.NWELL)
+    assert well.count() == 1 and (lvtn - well).is_empty()
+    nb = well.bbox()
+    for margin in (b.left - nb.left, nb.right - b.right, b.bottom - nb.bottom, nb.top - b.top):
+        assert margin == 0 or margin >= _dbu(tech.NWELL_ENC_LVTN)
+    assert (region(tech.TAP) & lvtn).is_empty() and (region(tech.TAP) & region(tech.NSDM)).count() == 1
+    assert (diff - region(tech.PSDM)).is_empty()
+    assert set(labels) == {"S", "D", "G", "B"}
+
+
+@pytest.mark.parametrize("kind", ["pfet", "nfet"])
+def test_other_kinds_draw_no_lvt_implant(tmp_path, kind):
+    _, region, _ = read_back(mos(kind, 1.0, 0.5, 2).write_gds(tmp_path / "m.gds"))
+    assert region(tech.LVTN).is_empty()
+    assert geometry(kind, 1.0, 0.5, 2)["lvtn"] is None
+
+
+def test_lvt_is_drawn_like_pfet_with_lvtn():
+    lvt, plain = geometry("pfet_lvt", 2.0, 1.0, 2), geometry("pfet", 2.0, 1.0, 2)
+    assert {k: v for k, v in lvt.items() if k != "lvtn"} == {k: v for k, v in plain.items() if k != "lvtn"}
+
+
+@pytest.mark.parametrize("l", [0.345, 0.3, 0.15])
+def test_lvt_gate_under_the_model_least_length_is_refused(l):
+    with pytest.raises(ValueError, match=r"^l_um .* below the least 0\.35 um \(poly\.1b"):
+        mos("pfet_lvt", 1.0, l)
+
+
+def test_lvt_least_length_is_drawn_and_written():
+    text = mos("pfet_lvt", 0.42, 0.35).spice()
+    assert "X1 D G S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1" in text
+    blk = mos("pfet_lvt", 2.0, 1.0, 2)
+    assert blk.name == "pfet_lvt_w2_l1_nf2"
+    assert "X1 D G S B sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 m=2" in blk.spice()

@@ -1,1 +1,1 @@
-"""Devices drawn with klayout.db: MOS (multi-finger), pnp_05v5, taps."""
+"""Devices drawn with klayout.db: MOS (multi-finger, pfet_lvt too), pnp_05v5, MiM capacitor, taps."""

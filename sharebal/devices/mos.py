@@ -1,4 +1,5 @@
-"""Thin-oxide MOSFETs of SKY130, sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, drawn from the rules.
+"""Thin-oxide MOSFETs of SKY130, sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and
+sky130_fd_pr__pfet_01v8_lvt, drawn from the rules.
 
 Provides `geometry(kind, w_um, l_um, nf)` (the boxes of one device, um),
 `check(kind, w_um, l_um, nf)` (the parameters, refused with a message naming
@@ -10,8 +11,18 @@ a met1 strap below the diffusion (port S), drains on a met1 strap above it
 (port D); the gates are joined by a poly bar above the diffusion, contacted
 along its length (licon, li) and brought to a met1 strap at the left (port
 G) beside the drain strap. The body is a contacted tap strip below the
-source strap (port B): an n-tap in the device's own n-well for "pfet", a
-p-tap for "nfet". Ports are met1, labelled in the device cell.
+source strap (port B): an n-tap in the device's own n-well for "pfet" and
+"pfet_lvt", a p-tap for "nfet". Ports are met1, labelled in the device cell.
+
+"pfet_lvt" is "pfet" drawn alike, plus the LVTN implant (125/44) over the
+diffusion: the diffusion grown by lvtn.4b's 0.18 um, so every gate is
+enclosed by 0.18 um across the channel and by 0.47 um along it. That is
+difftap.8's n-well edge on three sides (lvtn.10 exempts coincident edges);
+on the tap's side the n-well lies 0.92 um past it (lvtn.10, 0.38 um).
+Its gates are at least 0.35 um long (poly.1b; the least lmin of the kit's
+plowvt_model bins in models_fet.spice, which end at 20.2 um like pfet's).
+A neighbour keeps lvtn.3a (0.18 um) from its gate and lvtn.3b (0.235 um,
+along S/D) from its pfet to the LVTN edge, which lies at the n-well edge.
 
 Frame: the diffusion's lower left corner is (0, 0); x runs along the
 channel length, y along the width. w_um is the width of ONE finger; the
@@ -31,7 +42,10 @@ from ..block import Block
 from ..draw import Box
 from . import taps
 
-MODEL = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
+MODEL = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8",
+         "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
+PMOS = ("pfet", "pfet_lvt")  # kinds drawn in their own n-well with an n-tap body
+L_MIN_UM = {"pfet_lvt": tech.LVT_PFET_L_MIN}  # um, least gate length where it is above poly.1a
 L_MAX_UM = 40.0  # um, the longest gate drawn (long triode devices); models stop at 20.2 um
 MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort bins (models_fet.spice)
 
@@ -55,8 +69,10 @@ def check(kind, w_um, l_um, nf):
     """Refuse bad parameters with a ValueError naming the parameter; returns nothing."""
     if kind not in MODEL:
         raise ValueError(f"kind must be one of {sorted(MODEL)}, not {kind!r}")
+    l_rule = f"poly.1b, the least l of {MODEL[kind]}" if kind in L_MIN_UM else "poly.1a"
     for pname, value, least, most, rule in (("w_um", w_um, tech.MOS_WIDTH_MIN, None, "difftap.2"),
-                                             ("l_um", l_um, tech.POLY_WIDTH, L_MAX_UM, "poly.1a")):
+                                             ("l_um", l_um, L_MIN_UM.get(kind, tech.POLY_WIDTH), L_MAX_UM,
+                                              l_rule)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"{pname} must be a number of um, not {value!r}")
         if not tech.on_grid(value):
@@ -76,7 +92,8 @@ def geometry(kind, w_um, l_um, nf=1):
     (nf poly gates with their end caps), poly_bar, band_y (y1, y2 of the
     gate/drain band), g (the G strap), d (the D strap), s (the S strap),
     columns (x1, x2 of the met1 column on each region), tap (the body strip), well (the
-    n-well, pfet only, else None), implant (diffusion implant), cell (all of it).
+    n-well, pfet and pfet_lvt, else None), implant (diffusion implant), lvtn (the
+    LVTN implant, pfet_lvt only, else None), cell (all of it).
     """
     check(kind, w_um, l_um, nf)
     w, l = float(w_um), float(l_um)
@@ -100,22 +117,37 @@ def geometry(kind, w_um, l_um, nf=1):
     tap_y2 = round(s.y1 - tech.MET1_SPACE, 6)
     tap = Box(0.0, round(tap_y2 - TAP_WIDTH, 6), length, tap_y2)
     implant = diff.grow(tech.IMPLANT_ENC_DIFF)
-    well = None
-    if kind == "pfet":
+    well = lvtn = None
+    if kind in PMOS:
         well = Box(-tech.NWELL_ENC_PDIFF, round(tap.y1 - tech.NWELL_ENC_NTAP, 6),
                    round(length + tech.NWELL_ENC_PDIFF, 6), round(w + tech.NWELL_ENC_PDIFF, 6))
+    if kind == "pfet_lvt":
+        lvtn = diff.grow(tech.LVTN_ENC_GATE)  # lvtn.4b across the channel; more along it
+        _check_lvtn(lvtn, well)
     outer = well or Box(implant.x1, round(tap.y1 - tech.IMPLANT_ENC_TAP, 6), implant.x2, implant.y2)
     npc_y2 = round(licon_y1 + tech.LICON_SIZE + tech.NPC_ENC_POLY_LICON, 6)  # licon.15 over the poly contacts
     cell = Box(outer.x1, outer.y1, outer.x2, max(band[1], poly_bar.y2, npc_y2))
     return dict(diff=diff, regions=regions, gates=gates, poly_bar=poly_bar, band_y=band, g=g, d=d, s=s,
-                columns=columns, tap=tap, well=well, implant=implant, cell=cell)
+                columns=columns, tap=tap, well=well, implant=implant, lvtn=lvtn, cell=cell)
+
+
+def _check_lvtn(lvtn, well):
+    """Refuse an LVTN box that breaks lvtn.1a or lvtn.10 in its n-well (a fault of the drawing, not of a parameter)."""
+    if min(lvtn.w, lvtn.h) < tech.LVTN_WIDTH - 1e-9:
+        raise AssertionError(f"LVTN {lvtn.w} x {lvtn.h} um is under lvtn.1a's {tech.LVTN_WIDTH} um")
+    for margin in (lvtn.x1 - well.x1, well.x2 - lvtn.x2, lvtn.y1 - well.y1, well.y2 - lvtn.y2):
+        margin = round(margin, 6)
+        if margin != 0 and margin < tech.NWELL_ENC_LVTN - 1e-9:
+            raise AssertionError(f"n-well past LVTN by {margin} um: neither coincident nor lvtn.10's "
+                                 f"{tech.NWELL_ENC_LVTN} um")
 
 
 def mos(kind, w_um, l_um, nf=1, name=None):
-    """One thin-oxide MOSFET as a Block: kind "pfet" or "nfet", nf fingers of w_um x l_um (um).
+    """One thin-oxide MOSFET as a Block: kind "pfet", "pfet_lvt" or "nfet", nf fingers of w_um x l_um (um).
 
     w_um: width of one finger (>= 0.42 um, difftap.2); l_um: gate length
-    (0.15 um, poly.1a, to L_MAX_UM); both on the 5 nm grid; nf >= 1.
+    (0.15 um, poly.1a, or for pfet_lvt 0.35 um, poly.1b, to L_MAX_UM); both
+    on the 5 nm grid; nf >= 1.
     Ports S, D, G, B on met1. Subcircuit NAME D G S B: m = nf devices of w_um.
     name defaults to e.g. pfet_w1_l8_nf1.
     """
@@ -126,11 +158,13 @@ def mos(kind, w_um, l_um, nf=1, name=None):
                           w_total=um_text(nf * w_um), l=um_text(l_um), nf=nf)
     blk = Block(name, text)
     c = blk.cell
-    # diff and its implant (p+ for pfet, n+ for nfet); n-well for pfet
+    # diff and its implant (p+ for pfet and pfet_lvt, n+ for nfet); n-well for both pfets
     draw.rect(c, tech.DIFF, g["diff"])
-    draw.rect(c, tech.PSDM if kind == "pfet" else tech.NSDM, g["implant"])  # psd.5a / nsd.5a
+    draw.rect(c, tech.PSDM if kind in PMOS else tech.NSDM, g["implant"])  # psd.5a / nsd.5a
     if g["well"] is not None:
         draw.rect(c, tech.NWELL, g["well"])  # difftap.8 round the diff, difftap.10 round the tap
+    if g["lvtn"] is not None:
+        draw.rect(c, tech.LVTN, g["lvtn"])  # lvtn.4b round the gates, lvtn.10 in the n-well
     # poly: gates with their end caps (poly.8) and the bar above that joins them
     for gate in g["gates"]:
         draw.rect(c, tech.POLY, gate)
@@ -151,7 +185,7 @@ def mos(kind, w_um, l_um, nf=1, name=None):
         else:
             draw.rect(c, tech.MET1, Box(x1, li.y1, x2, g["d"].y2))  # met1, drain column to the strap
     # body: n-tap (in the well) or p-tap strip with met1
-    if kind == "pfet":
+    if kind in PMOS:
         taps.ntap(c, g["tap"], top=tech.MET1)
     else:
         taps.ptap(c, g["tap"], top=tech.MET1)

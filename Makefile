@@ -1,7 +1,7 @@
 # sharebal: the two commands are `make` (the main job) and `make test` (as CI runs it).
 PYTHON ?= python3
 # Cases that `make build` turns into build/gds/*.gds and build/spice/*.spice.
-CASES := blocks/sensor/ptat_core.py
+CASES := blocks/sensor/ptat_core.py blocks/sensor/comparator.py
 # Every configuration of a landed part; a missing one fails the tests (design review R-10).
 CONFIGS := signoff/sensor.toml
 # Time a stage: prints its minutes, keeps its exit status.

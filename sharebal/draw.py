@@ -3,7 +3,8 @@
 Provides: `Box` (a rectangle in um), `rect` (one shape on a layer), `cut_array`
 (contacts and vias sized by rule inside a landing box), `contacts` (licon +
 li on a diffusion, tap or poly box), `stack` (mcon and via cuts with their
-metal landings from li up to met2), `pin` (metal, pin shape and label).
+metal landings from li up to met2), `via12`, `via23` and `via34` (the cuts
+between two metals with both landings), `pin` (metal, pin shape and label).
 All coordinates are um on the 5 nm grid; off-grid input is refused.
 """
 
@@ -193,15 +194,38 @@ def wire(cell, spec, points, width_um):
     return boxes
 
 
+def _via(cell, box, key):
+    """Cuts of tech.CUTS[key] inside box (um), with the metals below and above over the box."""
+    v = tech.CUTS[key]
+    e_all = max(v["enc_below"][0], v["enc_above"][0])
+    e_end = max(v["enc_below"][1], v["enc_above"][1])
+    ex, ey = (e_all, e_end) if box.w < box.h else (e_end, e_all)
+    rect(cell, v["below"], box)
+    rect(cell, v["above"], box)
+    return cut_array(cell, v["cut"], box, v["size"], v["space"], ex, ey)
+
+
 def via12(cell, box):
     """via cuts between met1 and met2 inside box (um), with both metals over the box.
 
     Enclosures via.4a/via.5a (met1) and m2.4/m2.5 (met2). Returns the cuts.
     """
-    v = tech.CUTS["via"]
-    e_all = max(v["enc_below"][0], v["enc_above"][0])
-    e_end = max(v["enc_below"][1], v["enc_above"][1])
-    ex, ey = (e_all, e_end) if box.w < box.h else (e_end, e_all)
-    rect(cell, tech.MET1, box)
-    rect(cell, tech.MET2, box)
-    return cut_array(cell, tech.VIA, box, v["size"], v["space"], ex, ey)
+    return _via(cell, box, "via")
+
+
+def via23(cell, box):
+    """via2 cuts between met2 and met3 inside box (um), with both metals over the box.
+
+    Enclosures via2.4/via2.4a (met2) and via2.5 (met3). A box near a MiM
+    capacitor keeps capm.8 (cuts) and capm.11 (met3) itself. Returns the cuts.
+    """
+    return _via(cell, box, "via2")
+
+
+def via34(cell, box):
+    """via3 cuts between met3 and met4 inside box (um), with both metals over the box.
+
+    Enclosures via3.4/via3.5 (met3) and m4.3 (met4). A box near a MiM
+    capacitor keeps capm.5 (cuts) and capm.11 (met3) itself. Returns the cuts.
+    """
+    return _via(cell, box, "via3")

@@ -106,6 +106,11 @@ LVTN_HVTP_SPACE = 0.38  # lvtn.9 (no overlap)
 NWELL_ENC_LVTN = 0.38  # lvtn.10 (coincident edges are exempt)
 LVTN_AREA = 0.265  # lvtn.13 (um2)
 LVT_PFET_L_MIN = 0.35  # poly.1b (channel length of a pfet in lvtn)
+VIA2_SIZE = 0.20  # via2.1a (least and largest)
+VIA2_SPACE = 0.20  # via2.2
+MET2_ENC_VIA2 = 0.04  # via2.4
+MET2_ENC_VIA2_END = 0.085  # via2.4a (one of two adjacent sides)
+MET3_ENC_VIA2 = 0.065  # via2.5
 MET3_WIDTH = 0.30  # m3.1
 MET3_SPACE = 0.30  # m3.2
 MET3_AREA = 0.24  # m3.6 (um2)
@@ -136,6 +141,12 @@ CUTS = {
     "via": dict(cut=VIA, size=VIA_SIZE, space=VIA_SPACE,
                 below=MET1, enc_below=(MET1_ENC_VIA, MET1_ENC_VIA_END),
                 above=MET2, enc_above=(MET2_ENC_VIA, MET2_ENC_VIA_END)),
+    "via2": dict(cut=VIA2, size=VIA2_SIZE, space=VIA2_SPACE,
+                 below=MET2, enc_below=(MET2_ENC_VIA2, MET2_ENC_VIA2_END),
+                 above=MET3, enc_above=(MET3_ENC_VIA2, MET3_ENC_VIA2)),
+    "via3": dict(cut=VIA3, size=VIA3_SIZE, space=VIA3_SPACE,
+                 below=MET3, enc_below=(MET3_ENC_VIA3, MET3_ENC_VIA3_END),
+                 above=MET4, enc_above=(MET4_ENC_VIA3, MET4_ENC_VIA3)),
 }
 
 # pnp_05v5 fixed emitter sizes of the kit (Magic extracts them by area)

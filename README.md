@@ -33,7 +33,7 @@ failure is on the list of open items, `signoff/pending`, which `make test` print
 ## Layout of the project
 
     sharebal/            tech, draw, block, devices/, primitives/, netlist/ (templates), views/, build
-    blocks/sensor/       the sensor's cells (ptat_core), benches/
+    blocks/sensor/       the sensor's cells (ptat_core, comparator), benches/
     signoff/             sensor.toml, the specification (*.limits.toml, equal to the locked copies), pending
     tests/               pytest; cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (patches)
     docs/                review.md (the project's review table), bench-speed.md, primitives/ (pictures)

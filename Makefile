@@ -21,7 +21,7 @@ build:
 signoff: build
 	@$(call TIMED,signoff run signoff/sensor.toml,signoff sensor)
 
-test: install pytest build check-rings signoff-all pending
+test: install pytest build check-rings check-offset signoff-all pending
 
 pytest:
 	@$(call TIMED,$(PYTHON) -m pytest -q,pytest)
@@ -44,6 +44,12 @@ bench-speed:
 .PHONY: check-rings
 check-rings: build
 	$(PYTHON) -m sharebal.checks.rings build/gds/ptat_core.gds
+
+# The comparator's residual offset with threshold shifts of 15 mV planted in each stage's input
+# devices, both signs, on the schematic (the extracted devices have no names to plant on).
+.PHONY: check-offset
+check-offset: build
+	$(PYTHON) blocks/sensor/benches/comparator/planted.py
 
 # Characterisation of ptat_core over temperature and corners, and its start-up: writes
 # docs/characterisation/ptat_core.{csv,md} and ptat_core_{tt,ss,ff}.png (generated files, committed).

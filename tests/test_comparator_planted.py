@@ -96,5 +96,5 @@ def test_a_failed_run_fails_the_check(monkeypatch, capsys):
 
 def test_command_plants_both_signs_at_every_condition():
     cmd = planted.command("d_man")
-    assert cmd[:5] == ["signoff", "sim", "signoff/sensor.toml", "offset", "--schematic"]
+    assert cmd[:7] == ["signoff", "sim", "signoff/sensor.toml", "offset", "--schematic", "--samples", "0"]
     assert "d_man=-0.015,0.015" in cmd and "temp=0,60" in cmd and "vprev=0,0.001,-0.001" in cmd

@@ -3,9 +3,12 @@
 * while the share phase begins and settles to the cycle's value with a 0.3 us time constant,
 * as in a conversion. The coarse staircase (40 uV steps) finds the threshold within a step and
 * the fine one (4 uV steps) around it. d_m1, d_m2, d_man and d_mbn (V) add to the threshold
-* voltage of M1, M2, MAN and MBN; they need the schematic's device names (--schematic).
+* voltage of M1, M2, MAN and MBN; they need the schematic's device names (--schematic). vos (V)
+* is added to v_X as an input offset of the bench, which moves offset_uv by -vos.
+* A staircase whose lowest step is decided high or whose highest step low has no threshold
+* inside it (or a comparator of the wrong sense): offset_uv is then 1e6.
 * Figures: offset_uv (signed), offset_abs_uv, flips (decision changes on the fine staircase).
-.param vprev=0 d_m1=0 d_m2=0 d_man=0 d_mbn=0
+.param vprev=0 vos=0 d_m1=0 d_m2=0 d_man=0 d_mbn=0
 .param vstart=-440u vstep=40u tick=1.25u tcyc=10u tedge=5n tau=0.3u
 .options reltol=1e-5 abstol=1e-12 vntol=1e-8 gmin=1e-15
 
@@ -22,7 +25,7 @@ VAZB AZB 0 PULSE(0 {vdd} {3*tick} {tedge} {tedge} {tcyc-3*tick-tedge} {tcyc})
 VLAT LAT 0 PULSE(0 {vdd} {6*tick} {tedge} {tedge} {2*tick-tedge} {tcyc})
 
 * input: cycle k holds vstart + vstep * (k - 1); cycle 0 warms up at vstart
-BPAT pat 0 V = vstart + vstep * max(floor(time / tcyc) - 1, 0)
+BPAT pat 0 V = {vos} + vstart + vstep * max(floor(time / tcyc) - 1, 0)
 + + {vprev} * (time - tcyc * floor(time / tcyc) < 4 * tick ? 1 :
 +   exp(-(time - tcyc * floor(time / tcyc) - 4 * tick) / tau))
 EVX VX E1 pat 0 1
@@ -79,6 +82,14 @@ while k <= 21
   end
   let k = k + 1
 end
+let inside = 1
+if cmp[1 * 2000 + 1750] >= $half
+  let inside = 0
+end
+if cmp[21 * 2000 + 1750] < $half
+  let inside = 0
+end
+set coarse_inside = $&inside
 let fstart = -440e-6 + 40e-6 * (nlow - 0.5) - 44e-6
 set fine_start = $&fstart
 
@@ -126,6 +137,15 @@ while k <= 23
   let k = k + 1
 end
 let offset_uv = ($fine_start + 4e-6 * (nlow - 0.5)) * 1e6
+if cmp[1 * 2000 + 1750] >= $half
+  let offset_uv = 1e6
+end
+if cmp[23 * 2000 + 1750] < $half
+  let offset_uv = 1e6
+end
+if $coarse_inside = 0
+  let offset_uv = 1e6
+end
 let offset_abs_uv = abs(offset_uv)
 print offset_uv offset_abs_uv flips
 .endc

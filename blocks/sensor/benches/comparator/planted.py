@@ -26,7 +26,7 @@ class PlantedError(ValueError):
 
 def command(plant):
     """The signoff sim command of one planted device, both signs, every corner and condition."""
-    return ["signoff", "sim", CONFIG, BENCH, "--schematic",
+    return ["signoff", "sim", CONFIG, BENCH, "--schematic", "--samples", "0",
             "--at", f"{plant}={-SHIFT_V:g},{SHIFT_V:g}",
             "--at", "temp=" + ",".join(f"{t:g}" for t in TEMPS_C),
             "--at", "vprev=" + ",".join(f"{v:g}" for v in VPREV_V)]

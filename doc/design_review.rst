@@ -26,6 +26,17 @@ shifts of at least +-10 mV in each comparator stage's input devices at every
 corner, requires the residual offset within 0.1 mV, and gates
 (``brief:bench/offset``).
 
+Built with the comparator. The offset bench finds the threshold with two
+staircases of v_X, with v_X at 0 and at +-1 mV before each decision. The row
+comparator_offset of ``signoff/sensor.toml`` holds it within 100 uV at tt, ss
+and ff, 0, 27 and 60 C, on the extracted netlists, and comparator_offset_mc
+over 10 fixed-seed mismatch samples. Shifts cannot be planted on the
+extracted netlist, whose devices are renumbered, so ``make check-offset``
+plants -15 and +15 mV in M1, M2 and MAN on the schematic at every corner and
+fails above 100 uV. The fault autozero_disabled (SAZ's gate on VSS) fails
+comparator_offset in ``signoff run``. Figures: "comparator: the sensor's
+autozeroed comparator", section Results.
+
 2. VX-side dummies cannot cancel the charge left on VX
 ------------------------------------------------------
 

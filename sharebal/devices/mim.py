@@ -1,23 +1,4 @@
-"""The MiM capacitor of SKY130 between met3 and capm, sky130_fd_pr__cap_mim_m3_1, drawn from the rules.
-
-Provides `geometry(w_um, l_um)` (the boxes of one capacitor, um),
-`check(w_um, l_um)` (the sizes, refused with a message naming the one at
-fault) and `mim(w_um, l_um, name)`: a Block of one capacitor. The top plate
-is a capm (89/44) rectangle of w_um x l_um, the kit model's w and l; the
-bottom plate is met3 under it, past it by capm.3 on every side and on the
-left by a further strip that carries port B out of the capm. The top plate
-is contacted all over by a via3 array (capm.4 inside the capm, via3.1 and
-via3.2) under a met4 landing (m4.3 round the cuts) that is port A. Ports
-are labelled in the device cell.
-
-Frame: the capm's lower left corner is (0, 0); x runs along w_um, y along
-l_um. Sizes: 2 to 30 um each, on the 5 nm grid: the range of the kit's own
-device generator (sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults: wmin,
-lmin 2, wmax, lmax 30), above capm.1's 1 um, and within capm.6's aspect
-ratio of 20. The model (models_capacitors.spice) takes any w and l.
-A neighbour keeps capm.2b's 1.2 um between bottom plates, capm.11's 0.5 um
-from other met3 to the capm and capm.8's 0.14 um from via2 to the capm.
-"""
+"""MiM capacitor unit, cap_mim_m3_1."""
 
 from .. import draw, netlist, tech
 from ..block import Block
@@ -68,6 +49,21 @@ def mim(w_um, l_um, name=None):
 
     Ports A (top plate, met4) and B (bottom plate, met3). Subcircuit NAME A B.
     name defaults to e.g. mim_w12_l12.
+
+    The top plate is a capm (89/44) rectangle of w_um x l_um, the kit model's
+    w and l. The bottom plate is met3 under it, past it by capm.3 on every
+    side and on the left by a further strip that carries port B out of the
+    capm. The top plate is contacted all over by a via3 array (capm.4 inside
+    the capm, via3.1 and via3.2) under a met4 landing (m4.3 round the cuts)
+    that is port A. Ports are labelled in the device cell.
+
+    Frame: the capm's lower left corner is (0, 0); x runs along w_um, y along
+    l_um. Sizes: 2 to 30 um each, on the 5 nm grid: the range of the kit's own
+    device generator (sky130A.tcl, sky130_fd_pr__cap_mim_m3_1_defaults: wmin,
+    lmin 2, wmax, lmax 30), above capm.1's 1 um, and within capm.6's aspect
+    ratio of 20. The model (models_capacitors.spice) takes any w and l.
+    A neighbour keeps capm.2b's 1.2 um between bottom plates, capm.11's 0.5 um
+    from other met3 to the capm and capm.8's 0.14 um from via2 to the capm.
     """
     g = geometry(w_um, l_um)
     name = name or f"mim_w{um_text(w_um, 'p')}_l{um_text(l_um, 'p')}"

@@ -1,41 +1,4 @@
-"""Thin-oxide MOSFETs of SKY130, sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and
-sky130_fd_pr__pfet_01v8_lvt, drawn from the rules.
-
-Provides `geometry(kind, w_um, l_um, nf)` (the boxes of one device, um),
-`check(kind, w_um, l_um, nf)` (the parameters, refused with a message naming
-the one at fault), `um_text` (lengths in names and netlists) and
-`mos(kind, w_um, l_um, nf, name)`: a Block of one
-device with nf vertical poly gates side by side over one diffusion, source
-and drain regions alternating (region 0 is a source). Sources are joined on
-a met1 strap below the diffusion (port S), drains on a met1 strap above it
-(port D); the gates are joined by a poly bar above the diffusion, contacted
-along its length (licon, li) and brought to a met1 strap at the left (port
-G) beside the drain strap. The body is a contacted tap strip below the
-source strap (port B): an n-tap in the device's own n-well for "pfet" and
-"pfet_lvt", a p-tap for "nfet". Ports are met1, labelled in the device cell.
-
-"pfet_lvt" is "pfet" drawn alike, plus the LVTN implant (125/44) over the
-diffusion: the diffusion grown by lvtn.4b's 0.18 um, so every gate is
-enclosed by 0.18 um across the channel and by 0.47 um along it. That is
-difftap.8's n-well edge on three sides (lvtn.10 exempts coincident edges);
-on the tap's side the n-well lies 0.92 um past it (lvtn.10, 0.38 um).
-Its gates are at least 0.35 um long (poly.1b; the least lmin of the kit's
-plowvt_model bins in models_fet.spice, which end at 20.2 um like pfet's).
-A neighbour keeps lvtn.3a (0.18 um) from its gate and lvtn.3b (0.235 um,
-along S/D) from its pfet to the LVTN edge, which lies at the n-well edge.
-
-Frame: the diffusion's lower left corner is (0, 0); x runs along the
-channel length, y along the width. w_um is the width of ONE finger; the
-schematic writes the fingers as m = nf devices of w_um, which is what
-Magic extracts (nf devices of w_um) and what the kit's model bins take:
-written as the total width with nf, ngspice simulates another device
-(tt, a pfet at VSG 1.1 V: 0.567 uA as w=8 nf=8, 0.772 uA as w=1 m=8).
-netgen merges the parallel fingers on both sides (signoff run --only lvs
-on a scratch configuration of 12 devices and mirrors up to 8 fingers).
-The kit's ngspice models have no bin for l above 20.2 um (ngspice 45 on
-sky130.lib.spice: "could not find a valid modelname" at l = 20.25 um):
-a longer device is drawn and signed off, but cannot be simulated.
-"""
+"""Thin-oxide MOSFETs: nfet_01v8, pfet_01v8 and pfet_01v8_lvt."""
 
 from .. import draw, netlist, tech
 from ..block import Block
@@ -150,6 +113,37 @@ def mos(kind, w_um, l_um, nf=1, name=None):
     on the 5 nm grid; nf >= 1.
     Ports S, D, G, B on met1. Subcircuit NAME D G S B: m = nf devices of w_um.
     name defaults to e.g. pfet_w1_l8_nf1.
+
+    The nf vertical poly gates lie side by side over one diffusion, source and
+    drain regions alternating (region 0 is a source). Sources are joined on a
+    met1 strap below the diffusion (port S), drains on a met1 strap above it
+    (port D); the gates are joined by a poly bar above the diffusion, contacted
+    along its length and brought to a met1 strap at the left (port G) beside
+    the drain strap. The body is a contacted tap strip below the source strap
+    (port B): an n-tap in the device's own n-well for "pfet" and "pfet_lvt", a
+    p-tap for "nfet".
+
+    "pfet_lvt" is "pfet" drawn alike, plus the LVTN implant (125/44) over the
+    diffusion: the diffusion grown by lvtn.4b's 0.18 um, so every gate is
+    enclosed by 0.18 um across the channel and by 0.47 um along it. That is
+    difftap.8's n-well edge on three sides (lvtn.10 exempts coincident edges);
+    on the tap's side the n-well lies 0.92 um past it (lvtn.10, 0.38 um).
+    Its gates are at least 0.35 um long (poly.1b; the least lmin of the kit's
+    plowvt_model bins in models_fet.spice, which end at 20.2 um like pfet's).
+    A neighbour keeps lvtn.3a (0.18 um) from its gate and lvtn.3b (0.235 um,
+    along S/D) from its pfet to the LVTN edge, which lies at the n-well edge.
+
+    Frame: the diffusion's lower left corner is (0, 0); x runs along the
+    channel length, y along the width. w_um is the width of ONE finger; the
+    schematic writes the fingers as m = nf devices of w_um, which is what
+    Magic extracts (nf devices of w_um) and what the kit's model bins take:
+    written as the total width with nf, ngspice simulates another device
+    (tt, a pfet at VSG 1.1 V: 0.567 uA as w=8 nf=8, 0.772 uA as w=1 m=8).
+    netgen merges the parallel fingers on both sides (signoff run --only lvs
+    on a scratch configuration of 12 devices and mirrors up to 8 fingers).
+    The kit's ngspice models have no bin for l above 20.2 um (ngspice 45 on
+    sky130.lib.spice: "could not find a valid modelname" at l = 20.25 um):
+    a longer device is drawn and signed off, but cannot be simulated.
     """
     check(kind, w_um, l_um, nf)
     g = geometry(kind, w_um, l_um, nf)

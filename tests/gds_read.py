@@ -7,6 +7,19 @@ from sharebal import tech
 from sharebal.checks import read_top, region as layer_region
 
 
+def labels(ly, top, specs):
+    """(text, spec, Point) of every label on the label layers of specs in the top cell."""
+    found = []
+    for spec in specs:
+        index = ly.find_layer(*tech.LABEL[spec])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, spec, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)))
+    return found
+
+
 def read_back(path, label_layers=(tech.MET1,)):
     """(layout, region(spec) -> merged Region over the hierarchy, {label: Point} on label_layers)."""
     ly, top = read_top(path)
@@ -14,12 +27,4 @@ def read_back(path, label_layers=(tech.MET1,)):
     def region(spec):
         return layer_region(ly, top, spec).merged()
 
-    labels = {}
-    for spec in label_layers:
-        index = ly.find_layer(*tech.LABEL[spec])
-        if index is None:
-            continue
-        for s in top.shapes(index).each():
-            if s.is_text():
-                labels[s.text.string] = db.Point(s.text.trans.disp.x, s.text.trans.disp.y)
-    return ly, region, labels
+    return ly, region, {text: at for text, _, at in labels(ly, top, label_layers)}

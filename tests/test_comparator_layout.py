@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds_read import read_back
+from gds_read import labels, read_back
 
 from sharebal import build, tech
 from sharebal.checks import read_top
@@ -38,15 +38,7 @@ def top_cell_shapes(path, purpose):
 def top_cell_labels(path):
     """(text, metal, Point) of every label on a metal's label layer in the top cell."""
     ly, top = read_top(path)
-    found = []
-    for spec in METALS:
-        index = ly.find_layer(*tech.LABEL[spec])
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, spec, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)))
-    return found
+    return labels(ly, top, METALS)
 
 
 def test_one_label_per_port_on_metal_and_its_pin(comparator_gds):

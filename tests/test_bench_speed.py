@@ -166,9 +166,9 @@ def test_the_report_names_both_runs_and_divides_by_the_cycles():
     fig_b = bs.parse_log(LOG.replace("= 185.750", "= 183.500"), TSTOP_S)
     fig_b["tran_mem_mb"] = 3.8
     fig_a["phase_errors"] = fig_b["phase_errors"] = 0
-    counts = {"mos": 61, "mos_units": 61, "thick": 12, "pfet": 35, "nfet": 14, "pnp": 2,
-              "mim": 210, "wire": 35}
-    text = bs.report(fig_a, 190.0, 80.0, fig_b, counts, "abc1234", 1000)
+    counts = {"mos": 57, "mos_units": 57, "thick": 12, "pfet": 30, "lvt": 2, "nfet": 13, "pnp": 2,
+              "mim": 210, "wire": 28}
+    text = bs.report(fig_a, 190.0, 80.0, fig_b, counts, "abc1234", 1000, "real")
     lines = dict(line.split(" = ", 1) for line in text.splitlines())
     assert len(lines) == len(text.splitlines())          # no figure printed twice
     assert lines["wall_s_with_load"] == "190.00"
@@ -182,18 +182,40 @@ def test_the_report_names_both_runs_and_divides_by_the_cycles():
     assert lines["newton_iterations_per_timepoint"] == "3.72"    # 895000 / (185102 + 55700) = 3.717
     assert lines["cosim_behind_notes"] == "2"
     assert lines["phase_edges_off_grid"] == "0"
+    assert (lines["comparator"], lines["n_pfet_01v8_lvt"]) == ("real", "2")
+    # a 1000-cycle run: its own figures, and a tenth of its transients for 100 cycles
+    assert lines["s_per_1000_cycles_without_load"] == "178.00"
+    assert lines["s_per_1000_cycles_with_load"] == "190.00"
+    assert lines["s_per_100_cycles_without_load"] == "17.80"
+    assert float(lines["s_per_100_cycles_with_load"]) == pytest.approx(190 - 180.25 + 18.025, abs=0.006)
+
+
+def test_seconds_per_cycles_scale_the_transients_alone():
+    fig_a, fig_b = {"tran_wall_s": 8.0}, {"tran_wall_s": 6.0}
+    # 100 cycles run: run (a) spent 12 s, 4 of them outside its transient
+    assert bs.per_cycles(fig_a, 12.0, fig_b, 100, 100) == pytest.approx((6.0, 12.0))
+    assert bs.per_cycles(fig_a, 12.0, fig_b, 100, 1000) == pytest.approx((60.0, 84.0))
+    assert bs.per_cycles(fig_a, 12.0, fig_b, 1, 1) == pytest.approx((6.0, 12.0))
+    for n_run, n in ((0, 100), (100, 0), (-1, 100)):
+        with pytest.raises(bs.BenchError, match="at least 1"):
+            bs.per_cycles(fig_a, 12.0, fig_b, n_run, n)
 
 
 def test_the_stand_in_has_the_planned_size(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     params = bs.deck_params("phases.so", bs.SAVES, "", 1e-6)
     text, c = bs.render_deck(params)
-    assert (c["mos"], c["mos_units"], c["thick"], c["pfet"], c["nfet"]) == (61, 61, 12, 35, 14)
+    # the stand-in's comparator takes AZB from the logic, so its inverter is gone
+    assert (c["mos"], c["mos_units"], c["thick"], c["pfet"], c["lvt"], c["nfet"]) == (59, 59, 12, 34, 0, 13)
     assert (c["pnp"], c["mim"], c["wire"]) == (2, 210, 35)
     assert re.search(r"^tran 1e-06 0\.01$", text, re.M)
     assert re.search(r"^\.lib /pdk/sky130A/libs\.tech/combined/sky130\.lib\.spice tt$", text, re.M)
     assert re.search(r"^save v\(xdut\.VX\) v\(xdut\.E1\) v\(SHP\) v\(SHB\) i\(Vdd\)$", text, re.M)
-    assert "Counts: 61 MOSFET instances for 61 units" in text
+    assert "Counts: 59 MOSFET instances for 59 units" in text
+    assert re.search(r"^adac \[rst_d pre_d az_d azb_d lat_d shp_d shb_d\] "
+                     r"\[RST PRE AZ AZB LAT SHP SHB\] dac$", text, re.M)
+    assert re.search(r"^alog \[clk clkb cmp_d\] \[rst_d pre_d az_d azb_d lat_d shp_d shb_d\] logic$",
+                     text, re.M)
 
 
 def test_the_cuts_change_only_what_they_name(monkeypatch):
@@ -202,7 +224,7 @@ def test_the_cuts_change_only_what_they_name(monkeypatch):
     text, c = bs.render_deck(dict(base, tstep_s=5e-6, tmax_s=2e-6))
     assert re.search(r"^tran 5e-06 0\.01 0 2e-06$", text, re.M)
     text, c = bs.render_deck(dict(base, merge_fingers=True))
-    assert (c["mos"], c["mos_units"], c["pfet"], c["mim"]) == (45, 61, 19, 210)
+    assert (c["mos"], c["mos_units"], c["pfet"], c["mim"]) == (43, 59, 18, 210)
     assert re.search(r"^XMQ2 E2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=10$", text, re.M)
     text, _ = bs.render_deck(dict(base, sets=["xtrtol=7"], options="method=gear"))
     assert re.search(r"^set xtrtol=7$", text, re.M)
@@ -241,16 +263,18 @@ def test_main_refuses_to_run_without_the_kit(monkeypatch):
     assert bs.main(["--cycles", "2"]) == 2
 
 
-# Two cycles as eprvcd wrote them for the stand-in (1 ns unit; the first decision is c1 = 0).
+# Two cycles as eprvcd wrote them for the real comparator (1 ns unit; the first decision is c1 = 0).
 VCD = """\
-$date December 23, 2026 04:38:47 $end
+$date December 23, 2026 08:06:41 $end
 $version ngspice 45 $end
 $timescale 1 ns $end
 $var wire 1 ! rst_d $end
 $var wire 1 " pre_d $end
 $var wire 1 # az_d $end
-$var wire 1 $ shp_d $end
-$var wire 1 % shb_d $end
+$var wire 1 $ azb_d $end
+$var wire 1 % lat_d $end
+$var wire 1 & shp_d $end
+$var wire 1 ' shb_d $end
 $enddefinitions $end
 $dumpvars
 0!
@@ -258,6 +282,8 @@ $dumpvars
 0#
 0$
 0%
+0&
+0'
 $end
 #626
 1!
@@ -267,20 +293,26 @@ $end
 0!
 0"
 0#
+1$
 #5626
-1%
+1'
 #8126
-0%
+1%
+0'
 #10626
 1"
 1#
+0$
+0%
 #14376
 0"
 0#
-#15626
 1$
+#15626
+1&
 #18126
-0$
+1%
+0&
 """
 TSTOP2_S = 20e-6
 
@@ -324,13 +356,13 @@ def test_a_clock_edge_taken_twice_fails():
     early = {f"#{t}": f"#{t - 1250}" for t in (10626, 14376, 15626, 18126)}
     vcd = re.sub(r"#\d+", lambda m: early.get(m.group(0), m.group(0)), VCD)
     assert vcd.count("#9376") == 1 and vcd.count("#16876") == 1
-    # PRE, AZ and the share: each misses its two edges of cycle 2 and has two off the grid
-    assert bs.phase_errors(vcd, TSTOP2_S) == 12
+    # PRE, AZ, AZB, LAT and the share: each misses two edges of cycle 2 and has two off the grid
+    assert bs.phase_errors(vcd, TSTOP2_S) == 20
 
 
 def test_both_shares_at_once_or_a_high_start_fail():
-    both = _moved(VCD, "#15626\n1$\n", "#15626\n1$\n1%\n")
-    both = _moved(both, "#18126\n0$\n", "#18126\n0$\n0%\n")
+    both = _moved(VCD, "#15626\n1&\n", "#15626\n1&\n1'\n")
+    both = _moved(both, "#18126\n1%\n0&\n", "#18126\n1%\n0&\n0'\n")
     assert bs.phase_errors(both, TSTOP2_S) == 1
     high = _moved(VCD, "$dumpvars\n0!", "$dumpvars\n1!")
     assert bs.phase_errors(high, TSTOP2_S) == 1
@@ -340,19 +372,21 @@ def test_both_shares_at_once_or_a_high_start_fail():
     ("", "no \\$timescale"),
     (VCD.replace("$timescale 1 ns $end", "$timescale 2 ns $end"), "timescale"),
     (VCD.replace("#5626", "#56x6"), "bad time"),
-    (VCD.replace("#5626\n1%", "#5626\nx%"), "shb_d is 'x'"),
-    (VCD.replace("#5626\n1%", "#5626\n1&"), "cannot read"),
+    (VCD.replace("#5626\n1'", "#5626\nx'"), "shb_d is 'x'"),
+    (VCD.replace("#5626\n1'", "#5626\n1("), "cannot read"),
     (VCD.replace("$enddefinitions $end", ""), "enddefinitions"),
-    (VCD.replace("$var wire 1 % shb_d $end\n", ""), "cannot read"),
+    (VCD.replace("$var wire 1 ' shb_d $end\n", ""), "cannot read"),
 ])
 def test_a_garbled_phases_vcd_fails(vcd, msg):
     with pytest.raises(bs.BenchError, match=msg):
         bs.phase_errors(vcd, TSTOP2_S)
 
 
-def test_a_phases_vcd_without_a_net_fails():
-    vcd = VCD.replace("$var wire 1 % shb_d $end\n", "").replace("1%\n", "").replace("0%\n", "")
-    with pytest.raises(bs.BenchError, match="lacks shb_d"):
+@pytest.mark.parametrize("net,ident", [("shb_d", "'"), ("azb_d", "$"), ("lat_d", "%")])
+def test_a_phases_vcd_without_a_net_fails(net, ident):
+    vcd = (VCD.replace(f"$var wire 1 {ident} {net} $end\n", "")
+           .replace(f"1{ident}\n", "").replace(f"0{ident}\n", ""))
+    with pytest.raises(bs.BenchError, match=f"lacks {net}"):
         bs.phase_errors(vcd, TSTOP2_S)
 
 
@@ -378,3 +412,194 @@ printf 'vmhwm_kb = 81056\\nvmrss_kb = 77952\\n' > rss_ran.txt
     out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
     assert out["n_cycles"] == "2" and out["timepoints_per_cycle_without_load"] == "205.00"
     assert (out["phase_edges_off_grid"] == "0") == (rc == 0)
+
+
+def test_each_comparator_changes_only_the_comparator(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    deck = bs.comparator_deck()
+    texts, counts = {}, {}
+    for name in bs.COMPARATORS:
+        params = bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator=name,
+                                comparator_deck=deck if name == "real" else "")
+        texts[name], counts[name] = bs.render_deck(params)
+    c = counts["real"]
+    assert (c["mos"], c["thick"], c["pfet"], c["lvt"], c["nfet"], c["mim"], c["wire"]) == (57, 12, 30, 2, 13, 210, 28)
+    c = counts["none"]
+    assert (c["mos"], c["thick"], c["pfet"], c["lvt"], c["nfet"], c["mim"], c["wire"]) == (44, 12, 27, 0, 5, 209, 28)
+    assert re.search(r"^XCMP VDD VSS VX E1 PG AZ AZB LAT CMP comparator$", texts["real"], re.M)
+    assert re.search(r"^BCMP CMP VSS V = 0\.9 \* \(1 \+ tanh\(\(V\(VX\) - V\(E1\)\) / 0\.001\)\)$",
+                     texts["none"], re.M)
+    assert "XCMP" not in texts["standin"] + texts["none"] and "BCMP" not in texts["standin"] + texts["real"]
+    assert "XSI1 CI AZ E1" in texts["standin"] and "XSI1 CI AZ E1" not in texts["none"]
+
+    # the reference, mirror, array and switches are the same in every deck
+    def front(text):
+        body = text[text.index(".subckt standin"):]
+        return body[:body.index("* ---- comparator") if "* ---- comparator:" in body else body.index("* ---- no comparator")]
+    assert front(texts["standin"]) == front(texts["real"]) == front(texts["none"])
+
+
+def test_an_unknown_comparator_or_a_real_one_without_its_deck_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(bs.BenchError, match="must be one of"):
+        bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator="ideal")
+    with pytest.raises(bs.BenchError, match="needs its deck"):
+        bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator="real", comparator_deck=" \n")
+    with pytest.raises(SystemExit) as exit_info:
+        bs.main(["--comparator", "ideal"])
+    assert exit_info.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_the_real_comparator_deck_has_every_subcircuit_once():
+    deck = bs.comparator_deck()
+    header = re.findall(r"^\.subckt comparator (.*)$", deck, re.M)
+    assert header == [" ".join(bs.COMPARATOR_PORTS)]
+    names = re.findall(r"^\.subckt (\S+)", deck, re.M)
+    spec = importlib.util.spec_from_file_location("comparator_for_test", bs.COMPARATOR_PY)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    kinds = {block.name for block in module.device_blocks().values()}
+    assert len(names) == len(set(names)) == 1 + len(kinds)
+    assert "sky130_fd_pr__pfet_01v8_lvt" in deck
+
+
+FAKE_COMPARATOR = '''\
+PORTS = {ports!r}
+KEYS = ("MT", "M1", "M2", "M3", "SI1", "SI2", "COS", "MAN", "MAP", "SAZ", "SAZD", "MBN", "MBP", "H")
+
+
+class Fake:
+    def __init__(self, name, text, children=()):
+        self.name, self.text, self.children = name, text, list(children)
+
+    def spice(self):
+        return self.text
+
+    def spice_deck(self):
+        return "\\n".join([c.text for c in self.children] + [self.text])
+
+
+def device_blocks():
+    made = {{k: Fake("dev_" + k.lower(), f".subckt dev_{{k.lower()}} D G S B\\n.ends\\n") for k in KEYS}}
+    made["H"].text = {h_text!r}
+    return made
+
+
+def comparator(name="comparator"):
+    {body}
+    return Fake(name, f".subckt {{name}} VDD VSS VX E1 PB AZ AZB LAT CMP\\n.ends\\n",
+                device_blocks().values() if {drawn} else ())
+'''
+
+
+def _fake_comparator(tmp_path, drawn=True, ports=bs.COMPARATOR_PORTS,
+                     h_text=".subckt dev_h D G S B\n.ends\n", body="pass"):
+    path = tmp_path / "comparator.py"
+    path.write_text(FAKE_COMPARATOR.format(ports=tuple(ports), drawn=drawn, h_text=h_text, body=body))
+    return path
+
+
+def test_a_drawn_comparator_gives_its_own_deck(tmp_path):
+    deck = bs.comparator_deck(_fake_comparator(tmp_path, drawn=True))
+    assert "autozeroed" not in deck                   # not built from the template
+    assert deck.count(".subckt dev_mt ") == 1 and deck.count(".subckt comparator ") == 1
+
+
+def test_an_undrawn_comparator_is_built_from_the_template(tmp_path):
+    deck = bs.comparator_deck(_fake_comparator(tmp_path, drawn=False))
+    assert re.search(r"^XMT TL PB VDD VDD dev_mt$", deck, re.M)
+    assert re.search(r"^XH CMP LAT O3 VSS dev_h$", deck, re.M)
+    names = re.findall(r"^\.subckt (\S+)", deck, re.M)
+    assert len(names) == len(set(names)) == 15
+
+
+@pytest.mark.parametrize("kwargs,msg", [
+    (dict(ports=("VDD", "VSS", "VX", "E1", "PG", "AZ", "AZB", "LAT", "CMP")), "ports are"),
+    (dict(ports=bs.COMPARATOR_PORTS[:-1]), "ports are"),
+    (dict(drawn=False, h_text=""), "lacks the subcircuits dev_h"),
+    (dict(drawn=False, h_text=".subckt dev_hx D G S B\n.ends\n"), "lacks the subcircuits dev_h"),
+    (dict(body="raise RuntimeError('not drawn')"), "cannot load.*not drawn"),
+])
+def test_a_bad_comparator_file_fails(tmp_path, kwargs, msg):
+    with pytest.raises(bs.BenchError, match=msg):
+        bs.comparator_deck(_fake_comparator(tmp_path, **kwargs))
+
+
+def test_a_missing_or_garbled_comparator_file_fails(tmp_path):
+    with pytest.raises(bs.BenchError, match="cannot load"):
+        bs.comparator_deck(tmp_path / "absent.py")
+    garbled = tmp_path / "garbled.py"
+    garbled.write_text("PORTS = (\n")
+    with pytest.raises(bs.BenchError, match="cannot load"):
+        bs.comparator_deck(garbled)
+
+
+def test_phases_drives_the_bridged_phases_in_order_and_decides_at_tick_0():
+    verilog = (SPEED / "phases.v").read_text()
+    ports = re.search(r"module phases\(([^)]*)\);", verilog).group(1).replace(" ", "").split(",")
+    # d_cosim maps the ports by their order: three inputs, then the bridged phases
+    assert ports == ["CLK", "CLKB", "CMP"] + bs.PHASES
+    assert re.search(r"if \(next == 3'd0\)\s+c1 <= CMP;", verilog)
+    assert re.search(r"AZB <= !pre_next;", verilog)
+
+
+def test_azb_and_lat_on_the_grid_by_hand():
+    exp = bs.expected_phases(TSTOP2_S)
+
+    def ns(changes):
+        return [(round(t * 1e9, 6), v) for t, v in changes]
+    # AZB is AZ inverted from the first edge; LAT rises as the share falls and falls as PRE rises
+    assert ns(exp["azb"]) == [(4376, 1), (10626, 0), (14376, 1)]
+    assert ns(exp["lat"]) == [(8126, 1), (10626, 0), (18126, 1)]
+    for edges in (3, 4):
+        both = bs.expected_phases(TSTOP2_S, edges=edges)
+        assert [(t, 1 - v) for t, v in both["az"][1:]] == both["azb"]
+
+
+def _split(vcd, stamp, line, late_ns):
+    """Move one change `line` at `#stamp` by late_ns, leaving the others at the stamp."""
+    head, sep, tail = vcd.partition(f"#{stamp}\n")
+    after = re.search(r"^#\d+$", tail, re.M)
+    block, rest = (tail[:after.start()], tail[after.start():]) if after else (tail, "")
+    assert sep and line + "\n" in block
+    others = block.replace(line + "\n", "")
+    moved = f"#{stamp + late_ns}\n{line}\n"
+    return head + (moved + sep + others if late_ns < 0 else sep + others + moved) + rest
+
+
+@pytest.mark.parametrize("stamp,line", [(14376, "1$"), (8126, "1%"), (10626, "0%")])
+@pytest.mark.parametrize("late_ns,ok", [(2, True), (3, False), (-2, True), (-3, False)])
+def test_an_azb_or_lat_edge_just_past_the_tolerance_fails(stamp, line, late_ns, ok):
+    vcd = _split(VCD, stamp, line, late_ns)
+    assert (bs.phase_errors(vcd, TSTOP2_S) == 0) == ok
+
+
+def test_an_azb_that_is_not_az_inverted_fails():
+    stays_high = _moved(VCD, "1#\n0$\n0%\n", "1#\n0%\n")         # AZB high with AZ in cycle 2
+    assert bs.phase_errors(stays_high, TSTOP2_S) == 1                 # its fall is missing
+    high_start = _moved(VCD, "0#\n0$\n0%\n0&", "0#\n1$\n0%\n0&")   # AZB high before the first edge
+    assert bs.phase_errors(high_start, TSTOP2_S) == 1
+
+
+def test_main_runs_each_comparator_and_fails_on_a_bad_comparator_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "canned.log").write_text(LOG2)
+    (tmp_path / "canned.vcd").write_text(VCD)
+    bindir = _fake_ngspice(tmp_path, f"""cat {tmp_path}/canned.log
+cp {tmp_path}/canned.vcd phases.vcd
+printf 'vmhwm_kb = 79008\\nvmrss_kb = 77200\\n' > rss_loaded.txt
+printf 'vmhwm_kb = 81056\\nvmrss_kb = 77952\\n' > rss_ran.txt
+""")
+    monkeypatch.setattr(bs, "BUILD", tmp_path / "build")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "phases.so").write_text("")
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    for name in ("none", "real"):
+        assert bs.main(["--cycles", "2", "--comparator", name, "--tag", name]) == 0
+        out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+        assert out["comparator"] == name
+    assert "XCMP " in (tmp_path / "build" / "real" / "standin.sp").read_text()
+    monkeypatch.setattr(bs, "COMPARATOR_PY", tmp_path / "absent.py")
+    assert bs.main(["--cycles", "2", "--comparator", "real"]) == 1
+    assert "cannot load" in capsys.readouterr().err

@@ -2,7 +2,9 @@
 // Eight master-clock ticks a cycle (plan, section 3.5):
 //   tick 0 dead; ticks 1-3 PRE and AZ (and RST in the first cycle of a
 //   conversion); tick 4 dead; ticks 5-6 SHP when c1 = 1, else SHB;
-//   at the start of tick 7 c1 takes CMP (the decision edge CS_d).
+//   AZB is AZ inverted; LAT is high in ticks 7 and 0, so it rises as the
+//   share falls and falls as PRE rises; at the start of tick 0, one tick
+//   after LAT rose, c1 takes CMP (the decision edge CS_d).
 // CLK comes from ngspice's event-driven part; outputs change on its rising
 // edge only, so each cycle has four output edge instants (EDGES = 4).
 //
@@ -14,15 +16,16 @@
 // (docs/bench-speed.md).
 `timescale 1ns/1ns
 
-module phases(CLK, CLKB, CMP, RST, PRE, AZ, SHP, SHB);
+module phases(CLK, CLKB, CMP, RST, PRE, AZ, AZB, LAT, SHP, SHB);
    input wire CLK, CLKB, CMP;
-   output reg RST, PRE, AZ, SHP, SHB;
+   output reg RST, PRE, AZ, AZB, LAT, SHP, SHB;
 
    parameter N_TOT = 1000;   // cycles of a conversion
    // EDGES = 4: the plan's timing, four output edge instants a cycle.
    // EDGES = 3: PRE and AZ also in ticks 7 and 0, so they rise when SHP or SHB
    // falls (no dead tick there); only to measure what one edge instant costs,
-   // since it breaks the one-tick non-overlap of the plan.
+   // since it breaks the one-tick non-overlap of the plan (AZ then also
+   // overlaps LAT and the decision).
    parameter EDGES = 4;
 
    reg [2:0]  tick;          // tick now being driven, 0..7
@@ -41,7 +44,10 @@ module phases(CLK, CLKB, CMP, RST, PRE, AZ, SHP, SHB);
       c1 = 1'b0;
       taken = 1'b0;
       armed_to = 1'b1;       // the first rising edge counts
-      RST = 1'b0; PRE = 1'b0; AZ = 1'b0; SHP = 1'b0; SHB = 1'b0;
+      // Every output starts low. d_cosim drives 0 until the model's first
+      // evaluation, so an AZB starting high would rise off the grid (at 10 ns);
+      // AZB is AZ inverted from the first clock edge on.
+      RST = 1'b0; PRE = 1'b0; AZ = 1'b0; AZB = 1'b0; LAT = 1'b0; SHP = 1'b0; SHB = 1'b0;
    end
 
    always @(posedge CLKB)
@@ -53,10 +59,12 @@ module phases(CLK, CLKB, CMP, RST, PRE, AZ, SHP, SHB);
          tick <= next;
          PRE <= pre_next;
          AZ  <= pre_next;
+         AZB <= !pre_next;
+         LAT <= (next == 3'd7) || (next == 3'd0);
          RST <= pre_next && (cycle == 11'd0);
          SHP <= ((next == 3'd5) || (next == 3'd6)) && c1;
          SHB <= ((next == 3'd5) || (next == 3'd6)) && !c1;
-         if (next == 3'd7)
+         if (next == 3'd0)
             c1 <= CMP;
          if ((next == 3'd0) && (cycle != N_TOT[10:0]))
             cycle <= cycle + 11'd1;

@@ -6,6 +6,10 @@ f_CS = 100 kHz (10 ms), VDD 1.8 V, tt, one core. The stand-in netlist
 come from phases.v through d_cosim (Verilator, `ngspice vlnggen`), clocked by
 an event-driven d_osc at 8 f_CS and by CLKB, its inverse (see phases.v).
 
+--comparator picks what decides: "standin" (the stand-in's own continuous
+comparator), "real" (the comparator's schematic, blocks/sensor/comparator.py)
+or "none" (CMP is an ideal sign of v_X, an element of this bench only).
+
 Two fresh ngspice processes run the same deck:
   (a) with load: wall time of the whole process, measured here (os.wait4);
       peak memory is the process's peak resident set.
@@ -15,7 +19,8 @@ Two fresh ngspice processes run the same deck:
       resident set after `tran` less its resident set after the load.
 load_s is run (a)'s elapsed time up to the loaded circuit; run (a)'s own
 transient is printed too (wall_s_without_load_first_run), as the spread
-between two runs of one deck on a shared machine.
+between two runs of one deck on a shared machine. The seconds per 100 and
+per 1000 cycles scale each run's transient linearly from its own length.
 
 The phase outputs are dumped (eprvcd) and checked against the plan's tick
 grid; a run with any edge off it, or not one share a cycle, prints its
@@ -28,6 +33,7 @@ cannot be read. Everything it makes goes to build/bench-speed/.
 """
 
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -37,6 +43,8 @@ import time
 from pathlib import Path
 
 import jinja2
+
+from sharebal import netlist
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[3]
@@ -54,8 +62,16 @@ CLKB_DELAY_S = 1e-9     # CLKB, the inverted clock, lags CLK by this
 CORNER = "tt"
 TEMP_C = 27
 SAVES = ["v(xdut.VX)", "v(xdut.E1)", "v(SHP)", "v(SHB)", "i(Vdd)"]
-PHASE_NETS = ["rst_d", "pre_d", "az_d", "shp_d", "shb_d"]   # event nodes dumped by eprvcd
+PHASES = ["RST", "PRE", "AZ", "AZB", "LAT", "SHP", "SHB"]   # phases.v's outputs, as bridged
+PHASE_NETS = [name.lower() + "_d" for name in PHASES]       # event nodes dumped by eprvcd
 PHASES_VCD = "phases.vcd"
+
+COMPARATORS = ("standin", "real", "none")
+SIGN_WIDTH_V = 1e-3     # v_X over which the ideal sign of "none" turns (tanh), V
+COMPARATOR_PY = ROOT / "blocks" / "sensor" / "comparator.py"
+COMPARATOR_PORTS = ("VDD", "VSS", "VX", "E1", "PB", "AZ", "AZB", "LAT", "CMP")
+# what the real comparator's deck comes from, named in the commit note
+COMPARATOR_SOURCES = [COMPARATOR_PY, ROOT / "sharebal" / "netlist", ROOT / "sharebal" / "devices"]
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Writes to file $1 the resident memory of the ngspice process that runs it
@@ -73,6 +89,7 @@ MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"   # under $PDK_ROOT
 KIT_PREFIX = "sky130_fd_pr__"
 THICK = KIT_PREFIX + "nfet_g5v0d10v5"
 PFET = KIT_PREFIX + "pfet_01v8"
+LVT = KIT_PREFIX + "pfet_01v8_lvt"
 NFET = KIT_PREFIX + "nfet_01v8"
 PNP = KIT_PREFIX + "pnp_05v5_W3p40L3p40"
 MIM = KIT_PREFIX + "cap_mim_m3_1"
@@ -134,18 +151,26 @@ def count_devices(netlist, top="standin"):
 def summarize_counts(counts):
     """Device counts by kind, as printed and written into the deck header."""
     thick, pfet, nfet = counts.get(THICK, 0), counts.get(PFET, 0), counts.get(NFET, 0)
-    units = sum(counts.get("units " + k, 0) for k in (THICK, PFET, NFET))
-    return {"mos": thick + pfet + nfet, "mos_units": units, "thick": thick, "pfet": pfet, "nfet": nfet,
-            "pnp": counts.get(PNP, 0), "mim": counts.get(MIM, 0), "wire": counts.get("C", 0)}
+    lvt = counts.get(LVT, 0)
+    units = sum(counts.get("units " + k, 0) for k in (THICK, PFET, LVT, NFET))
+    return {"mos": thick + pfet + lvt + nfet, "mos_units": units, "thick": thick, "pfet": pfet,
+            "lvt": lvt, "nfet": nfet, "pnp": counts.get(PNP, 0), "mim": counts.get(MIM, 0),
+            "wire": counts.get("C", 0)}
 
 
 def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge_s=T_EDGE_S,
-                cosim_delay_s=COSIM_DELAY_S, merge_fingers=False, tmax_s=None):
+                cosim_delay_s=COSIM_DELAY_S, merge_fingers=False, tmax_s=None,
+                comparator="standin", comparator_deck=""):
     """Values the template takes (units in the names).
 
     tstep_s: print step, s; tmax_s: largest internal step, s (None: ngspice's
-    default, which is the print step here).
+    default, which is the print step here). comparator: one of COMPARATORS;
+    comparator_deck: the real comparator's subcircuits (see comparator_deck()).
     """
+    if comparator not in COMPARATORS:
+        raise BenchError(f"comparator must be one of {', '.join(COMPARATORS)}, not {comparator!r}")
+    if comparator == "real" and not comparator_deck.strip():
+        raise BenchError("the real comparator needs its deck")
     return dict(
         n_tot=n_tot, model_lib=str(Path(os.environ["PDK_ROOT"]) / MODEL_LIB), corner=CORNER, temp_c=TEMP_C, options=options,
         sw_w_um=2.0, sw_l_um=0.5, mim_w_um=6.92,
@@ -155,7 +180,8 @@ def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge
         sets=list(sets), t_edge_s=t_edge_s, rss_script="rss.sh", cosim_delay_s=cosim_delay_s,
         merge_fingers=merge_fingers, t_share_s=SHARE_TICKS / (TICKS_PER_CYCLE * F_CS_HZ),
         tstep_s=tstep_s, tmax_s=tmax_s, tstop_s=n_tot / F_CS_HZ, saves=saves,
-        clkb_delay_s=CLKB_DELAY_S, phase_nets=PHASE_NETS, phases_vcd=PHASES_VCD,
+        clkb_delay_s=CLKB_DELAY_S, phases=PHASES, phase_nets=PHASE_NETS, phases_vcd=PHASES_VCD,
+        comparator=comparator, comparator_deck=comparator_deck.strip(), sign_width_v=SIGN_WIDTH_V,
     )
 
 
@@ -164,9 +190,52 @@ def render_deck(params):
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = env.get_template("standin.sp.j2")
-    blank = {k: 0 for k in ("mos", "mos_units", "thick", "pfet", "nfet", "pnp", "mim", "wire")}
+    blank = {k: 0 for k in ("mos", "mos_units", "thick", "pfet", "lvt", "nfet", "pnp", "mim", "wire")}
     counts = summarize_counts(count_devices(template.render(counts=blank, **params)))
     return template.render(counts=counts, **params), counts
+
+
+def _defines(deck, name):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", deck, re.M | re.I) is not None
+
+
+def comparator_deck(path=COMPARATOR_PY):
+    """The real comparator's subcircuit `comparator` and those of its devices, each once.
+
+    Takes `comparator().spice_deck()` of the file at path when it holds every
+    device's subcircuit. While the comparator's layout is not drawn, its deck
+    lacks them, so the deck is built here from the template and device_blocks().
+    BenchError when the file cannot be loaded, its ports differ from
+    COMPARATOR_PORTS or a subcircuit is missing.
+    """
+    spec = importlib.util.spec_from_file_location("bench_speed_comparator", path)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+        ports = tuple(module.PORTS)
+        devices = module.device_blocks()
+        deck = module.comparator("comparator").spice_deck()
+    except Exception as err:
+        raise BenchError(f"cannot load the comparator from {path}: {err}") from None
+    if ports != COMPARATOR_PORTS:
+        raise BenchError(f"comparator ports are {' '.join(ports)}, not {' '.join(COMPARATOR_PORTS)}")
+
+    # build the deck from the template and the devices
+    if not all(_defines(deck, block.name) for block in devices.values()):
+        names = {key: block.name for key, block in devices.items()}
+        try:
+            parts = [netlist.render("comparator", name="comparator", dev=names)]
+        except netlist.TemplateError as err:
+            raise BenchError(f"comparator template: {err}") from None
+        for block in {block.name: block for block in devices.values()}.values():
+            parts.append(block.spice())
+        deck = "\n".join(parts)
+
+    missing = [name for name in ["comparator"] + [b.name for b in devices.values()]
+               if not _defines(deck, name)]
+    if missing:
+        raise BenchError(f"comparator deck lacks the subcircuits {', '.join(sorted(set(missing)))}")
+    return deck
 
 
 # ---------------------------------------------------------------- logic
@@ -333,18 +402,19 @@ def expected_phases(tstop_s, f_clk_hz=TICKS_PER_CYCLE * F_CS_HZ, delay_s=COSIM_D
 
     The clock (d_osc, init_phase 0) rises at (j - 1/2) / f_clk_hz, j = 1, 2, ...;
     the outputs follow each rise by delay_s. Net "sh" is SHP or SHB (which one
-    depends on the comparator); the others are pre, az and rst.
+    depends on the comparator); the others are rst, pre, az, azb and lat. Every
+    net starts at 0, AZB too: it is AZ inverted from the first edge on.
     """
     tick, cycle = 0, 0
-    now = {"rst": 0, "pre": 0, "az": 0, "sh": 0}
+    now = {"rst": 0, "pre": 0, "az": 0, "azb": 0, "lat": 0, "sh": 0}
     changes = {name: [] for name in now}
     j = 1
     while (j - 0.5) / f_clk_hz + delay_s <= tstop_s:
         t_s = (j - 0.5) / f_clk_hz + delay_s
         nxt = (tick + 1) % TICKS_PER_CYCLE
         pre = 1 <= nxt <= 3 or (edges == 3 and nxt in (7, 0))
-        new = {"pre": int(pre), "az": int(pre), "rst": int(pre and cycle == 0),
-               "sh": int(nxt in (5, 6))}
+        new = {"pre": int(pre), "az": int(pre), "azb": 1 - int(pre), "rst": int(pre and cycle == 0),
+               "lat": int(nxt in (7, 0)), "sh": int(nxt in (5, 6))}
         if nxt == 0 and cycle != n_tot:
             cycle += 1
         tick = nxt
@@ -374,7 +444,7 @@ def _either(a, b):
 
 
 def phase_errors(vcd_text, tstop_s, edges=4, delay_s=COSIM_DELAY_S):
-    """Edges of RST, PRE, AZ and SHP-or-SHB off the plan's grid, counted.
+    """Edges of RST, PRE, AZ, AZB, LAT and SHP-or-SHB off the plan's grid, counted.
 
     Each expected change must be matched by one dumped change of the same value
     within delay_s plus one VCD time unit; every unmatched change on either side
@@ -387,7 +457,7 @@ def phase_errors(vcd_text, tstop_s, edges=4, delay_s=COSIM_DELAY_S):
         raise BenchError(f"phases VCD lacks {', '.join(missing)}")
     errors = 0
     actual = {}
-    for name in ("rst", "pre", "az"):
+    for name in ("rst", "pre", "az", "azb", "lat"):
         start = [v for t, v in changes[name + "_d"] if t == 0]
         errors += sum(1 for v in start if v != 0)
         actual[name] = [(t, v) for t, v in changes[name + "_d"] if t > 0]
@@ -419,14 +489,31 @@ def check_toggling(fig, n_tot=N_TOT):
         raise BenchError("the comparator never toggled (one phase never shared)")
 
 
-def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT):
+def per_cycles(fig_a, wall_a, fig_b, n_run, n):
+    """Seconds for n cycles from runs of n_run: (transient alone, with the model load).
+
+    The transient alone is run (b)'s, scaled by n / n_run; with the load, run (a)'s
+    whole process with its own transient scaled alike, so at n = n_run the two are
+    wall_s_without_load and wall_s_with_load.
+    """
+    if n_run < 1 or n < 1:
+        raise BenchError("cycles must be at least 1")
+    scale = n / n_run
+    return fig_b["tran_wall_s"] * scale, wall_a - fig_a["tran_wall_s"] * (1 - scale)
+
+
+def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT, comparator="standin"):
     """The bench's printed lines, `name = number` (units in the names)."""
+    alone_100, load_100 = per_cycles(fig_a, wall_a, fig_b, n_tot, 100)
+    alone_1000, load_1000 = per_cycles(fig_a, wall_a, fig_b, n_tot, 1000)
     lines = [
         f"commit = {commit}",
+        f"comparator = {comparator}",
         f"n_mosfet = {counts['mos']}",
         f"n_mosfet_units = {counts['mos_units']}",
         f"n_nfet_g5v0d10v5 = {counts['thick']}",
         f"n_pfet_01v8 = {counts['pfet']}",
+        f"n_pfet_01v8_lvt = {counts['lvt']}",
         f"n_nfet_01v8 = {counts['nfet']}",
         f"n_pnp = {counts['pnp']}",
         f"n_mim = {counts['mim']}",
@@ -442,6 +529,10 @@ def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT):
         f"timepoints_without_load = {fig_b['timepoints']:.0f}",
         f"timepoints_per_cycle_without_load = {fig_b['timepoints'] / n_tot:.2f}",
         f"peak_mem_mb_without_load = {fig_b['tran_mem_mb']:.1f}",
+        f"s_per_100_cycles_without_load = {alone_100:.2f}",
+        f"s_per_1000_cycles_without_load = {alone_1000:.2f}",
+        f"s_per_100_cycles_with_load = {load_100:.2f}",
+        f"s_per_1000_cycles_with_load = {load_1000:.2f}",
         f"rejected_timepoints_per_cycle = {fig_b['rejected'] / n_tot:.2f}",
         f"newton_iterations_per_timepoint = "
         f"{fig_b['iterations'] / (fig_b['timepoints'] + fig_b['rejected']):.2f}",
@@ -455,18 +546,21 @@ def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT):
     return "\n".join(lines)
 
 
-def git_commit():
-    """`git describe --always --dirty`, saying so when this bench's own files are
-    not committed as they ran (untracked or changed); or a note saying why there is none."""
+def git_commit(sources=()):
+    """`git describe --always --dirty`, naming the files of this bench and of sources
+    that are not committed as they ran (untracked or changed); or a note saying why
+    there is none."""
     try:
         out = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                              capture_output=True, text=True, check=True)
-        mine = subprocess.run(["git", "status", "--porcelain", "--", str(HERE)], cwd=ROOT,
-                              capture_output=True, text=True, check=True)
+        mine = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--",
+                               str(HERE), *map(str, sources)],
+                              cwd=ROOT, capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as err:
         why = getattr(err, "stderr", "") or str(err)
         return "unknown (" + " ".join(why.split())[:80] + ")"
-    note = " (bench files uncommitted)" if mine.stdout.strip() else ""
+    changed = sorted({line[3:] for line in mine.stdout.splitlines() if line.strip()})
+    note = f" (uncommitted: {', '.join(changed)})" if changed else ""
     return out.stdout.strip() + note
 
 
@@ -489,6 +583,9 @@ def main(argv=None):
                     help="largest internal step, us (default: ngspice's, the print step)")
     ap.add_argument("--cycles", type=int, default=N_TOT,
                     help="cycles to run (the benchmark is %d; fewer only to try the deck)" % N_TOT)
+    ap.add_argument("--comparator", choices=COMPARATORS, default="standin",
+                    help="what decides: the stand-in's comparator, the real one's schematic, "
+                         "or none (an ideal sign of v_X)")
     ap.add_argument("--tag", default="", help="sub-folder of build/bench-speed for this attempt")
     args = ap.parse_args(argv)
     if not os.environ.get("PDK_ROOT"):
@@ -496,14 +593,21 @@ def main(argv=None):
         return 2
     build_dir = BUILD / args.tag if args.tag else BUILD
     build_dir.mkdir(parents=True, exist_ok=True)
+
+    # name the commit before the deck is made from it
+    commit = git_commit(COMPARATOR_SOURCES if args.comparator == "real" else ())
     try:
         phases_so = build_phases(BUILD if args.edges == 4 else BUILD / f"edges{args.edges}",
                                  args.edges)
+        print(f"bench-speed: comparator {args.comparator}, {args.cycles} cycles, in {build_dir}",
+              file=sys.stderr, flush=True)
+        comparator_text = comparator_deck(COMPARATOR_PY) if args.comparator == "real" else ""
         text, counts = render_deck(deck_params(phases_so, args.save, args.options,
                                                args.tstep_us * 1e-6, args.cycles,
                                                args.sets, args.t_edge_ns * 1e-9,
                                                args.cosim_delay_ns * 1e-9, args.merge_fingers,
-                                               None if args.tmax_us is None else args.tmax_us * 1e-6))
+                                               None if args.tmax_us is None else args.tmax_us * 1e-6,
+                                               args.comparator, comparator_text))
         (build_dir / ".spiceinit").write_text(SPICEINIT)
         (build_dir / "rss.sh").write_text(RSS_SCRIPT)
         deck = build_dir / "standin.sp"
@@ -515,6 +619,7 @@ def main(argv=None):
         for name in ("run_with_load", "run_without_load"):
             for f in mem_files + [vcd]:
                 f.unlink(missing_ok=True)
+            print(f"bench-speed: {name}", file=sys.stderr, flush=True)
             wall_s, rss_mb = run_ngspice(deck, build_dir / f"{name}.log")
             fig = parse_log((build_dir / f"{name}.log").read_text(), tstop_s)
             if not vcd.exists():
@@ -531,7 +636,7 @@ def main(argv=None):
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    print(report(fig_a, walls[0], rsss[0], fig_b, counts, git_commit(), args.cycles))
+    print(report(fig_a, walls[0], rsss[0], fig_b, counts, commit, args.cycles, args.comparator))
     # The figures are printed either way; a run whose phases were not the plan's is no benchmark.
     try:
         for fig in figs:

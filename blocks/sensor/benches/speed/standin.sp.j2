@@ -2,9 +2,10 @@ bench-speed: a stand-in of the sensor front end's size, one {{ n_tot }}-cycle co
 * Stand-in of the planned front end (architecture, sections 3.3 and 7; design
 * review R-2), for timing ngspice only: it toggles like the sensor but is not
 * the sensor. Every MIM unit is its own instance, as extraction gives it.
+* Comparator: {{ comparator }}{% if comparator == 'real' %} (the comparator's schematic, without wiring capacitance){% elif comparator == 'none' %} (an ideal sign of v_X, a bench element only){% endif %}.
 * Counts: {{ counts.mos }} MOSFET instances for {{ counts.mos_units }} units ({{ counts.thick }} nfet_g5v0d10v5, {{ counts.pfet }} pfet_01v8,
-* {{ counts.nfet }} nfet_01v8), {{ counts.pnp }} pnp_05v5_W3p40L3p40, {{ counts.mim }} cap_mim_m3_1 units
-* (C_X {{ n_cx }}, C_PTAT {{ n_cptat }}, C_vBE {{ n_cvbe }}, C_OS {{ n_cos }}, dummies {{ n_cdummy }}),
+* {{ counts.lvt }} pfet_01v8_lvt, {{ counts.nfet }} nfet_01v8), {{ counts.pnp }} pnp_05v5_W3p40L3p40, {{ counts.mim }} cap_mim_m3_1 units
+* (C_X {{ n_cx }}, C_PTAT {{ n_cptat }}, C_vBE {{ n_cvbe }}, dummies {{ n_cdummy }}, and the comparator's),
 * {{ counts.wire }} wiring capacitors.
 * Rendered by blocks/sensor/benches/speed/run.py; units: V, s, um, F.
 
@@ -31,8 +32,11 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * one MIM unit: a top plate (capm), b bottom plate (met3)
 XC a b sky130_fd_pr__cap_mim_m3_1 W={{ mim_w_um }} L={{ mim_w_um }}
 .ends mim
-
-.subckt standin VDD VSS RST PRE SHP SHB AZ CMP
+{% if comparator == 'real' %}
+* ---- the comparator's schematic and its devices ----
+{{ comparator_deck }}
+{% endif %}
+.subckt standin VDD VSS RST PRE SHP SHB AZ AZB LAT CMP
 * ---- reference: pfet_01v8 long channels in deep triode as the resistor ----
 {% for k in range(n_rchain) -%}
 XR{{ k }} {{ 'r%d' % (k + 1) if k + 1 < n_rchain else 'NG' }} VSS {{ 'r%d' % k if k > 0 else 'VDD' }} VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
@@ -93,9 +97,9 @@ XD5 VX SHPB VSS swd
 XD7 VX SHBB VSS swd
 XD9 VX RSTB VSS swd
 
+{% if comparator == 'standin' -%}
 * ---- comparator: PMOS-input first stage, output-offset storage on C_OS,
 * ---- second stage autozeroed at its trip point, two inverters to CMP
-XIA AZ AZB VDD VSS inv
 XSI1 CI AZ E1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XSI2 CI AZB VX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMT TL PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4
@@ -112,7 +116,15 @@ XTN G3 AZ O2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP G3 AZB O2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XO1 O2 CMPB VDD VSS inv
 XO2 CMPB CMP VDD VSS inv
-
+{% elif comparator == 'real' -%}
+* ---- comparator: the block's schematic, on the reference's mirror gate
+XCMP VDD VSS VX E1 PG AZ AZB LAT CMP comparator
+{% else -%}
+* ---- no comparator: CMP is the ideal sign of v_X, an element of this bench only
+* CMP turns by a tanh over {{ sign_width_v }} V, because a step stopped ngspice at reltol 5e-4
+* (timestep too small). The adc bridge reads CMP at VDD/2, so the decision is still the exact sign.
+BCMP CMP VSS V = {{ vdd_v / 2 }} * (1 + tanh((V(VX) - V(E1)) / {{ sign_width_v }}))
+{% endif %}
 * ---- wiring capacitance: lumped per net, shields, plate-B coupling into VX ----
 CW1 VX VSS 40f
 CW2 VX E1 60f
@@ -126,6 +138,7 @@ CW9 BB VSS 6f
 CW10 BB VX 0.02f
 CW11 E1 VSS 80f
 CW12 E2 VSS 30f
+{% if comparator == 'standin' -%}
 CW13 CI VSS 3f
 CW14 TL VSS 5f
 CW15 N1 VSS 4f
@@ -133,6 +146,7 @@ CW16 O1 VSS 6f
 CW17 G3 VSS 3f
 CW18 O2 VSS 5f
 CW19 CMPB VSS 2f
+{% endif -%}
 CW20 CMP VSS 10f
 CW21 PG VSS 15f
 CW22 NG VSS 5f
@@ -153,7 +167,7 @@ CW35 VDD VSS 200f
 
 * ---- bench: supply, logic (event-driven), bridges ----
 Vdd VDD 0 {{ vdd_v }}
-xdut VDD 0 RST PRE SHP SHB AZ CMP standin
+xdut VDD 0 RST PRE SHP SHB AZ AZB LAT CMP standin
 
 * master clock CLK = 8 f_CS in the event-driven part
 Vcnt cnt 0 0
@@ -163,9 +177,9 @@ aclk cnt clk clkgen
 aclkb clk clkb clkinv
 .model clkinv d_inverter rise_delay={{ clkb_delay_s }} fall_delay={{ clkb_delay_s }}
 * phases (Verilog, Verilator through d_cosim)
-alog [clk clkb cmp_d] [rst_d pre_d az_d shp_d shb_d] logic
+alog [clk clkb cmp_d] [{{ phase_nets | join(' ') }}] logic
 .model logic d_cosim simulation="{{ phases_so }}" delay={{ cosim_delay_s }}
-adac [rst_d pre_d az_d shp_d shb_d] [RST PRE AZ SHP SHB] dac
+adac [{{ phase_nets | join(' ') }}] [{{ phases | join(' ') }}] dac
 .model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
 aadc [CMP] [cmp_d] adc
 .model adc adc_bridge in_low={{ vdd_v / 2 }} in_high={{ vdd_v / 2 }}

@@ -192,8 +192,10 @@ passives' corners were exchanged by editing the generated decks.
 At ss, 0 C and 1.62 V the comparator still decides, but it keeps about a fifth of the previous
 v_X, so the offset depends on it by up to 206 uV. The inverters' pfet_01v8 devices (|VT| about
 1 V) are then starved. The specification holds VDD at 1.8 V, so no row sees this. The case is on
-the open list as `brief:characterisation/comparator_low_supply`; low-threshold pfets in the two
-inverters are the likely cure.
+the open list as `brief:characterisation/comparator_low_supply`. One attempt put low-threshold
+pfets (w 1 um, l 2 um) in both inverters, on an uncommitted copy of the tree at commit 4e6a7e7.
+It removed the dependence on the previous v_X there, but at 1.8 V it spread the offset over the
+corners to 90 to 242 uV, so it was not kept.
 
 ## Limits
 

@@ -7,7 +7,7 @@ the finding, or the later work item that will; "status" says whether that has be
 | finding | in a line | covered by | status |
 |---|---|---|---|
 | R-1 | The recursion_match budget did not close; it is re-derived per cycle (one count is 0.086 fC a cycle), with half-size dummy switches and a bench per line | comparator lines: the rows comparator_offset (residual offset within 0.1 mV at every corner and over mismatch), comparator_kickback (0.015 fC a decision) and comparator_leak (20 fF) of `signoff/sensor.toml`, met on the extracted netlists, and `make check-offset` with planted shifts on the schematic ("comparator: the sensor's autozeroed comparator"). Open: the switches and the injection bench (capacitor-array item); the second review's case 2 bears on them | comparator lines done; switch lines open |
-| R-2 | Conversion and CI time were over budget | `make bench-speed` on a stand-in of the front end's size (docs/bench-speed.md, commit e3086a6's bench): about 104 s a conversion with the model load and 93 to 111 s without, five times the plan's 20 s; four attempts listed there, the best 45 s with a loosened step tolerance whose effect on the count is open. It also found d_cosim taking clock edges twice, now guarded in the stand-in's logic and written into the conversion bench's open item. `.ci/run` prints the core count and the minutes of each stage. The real block's timing: open, conversion-bench item | not met: brief:budget/conversion_seconds |
+| R-2 | Conversion and CI time were over budget | `make bench-speed` on a stand-in of the front end's size ("bench-speed: how long one conversion takes"): with its own continuous comparator about 104 s a conversion with the model load; with the comparator's schematic 80.5 s at reltol 5e-4, the loosest tolerance that keeps the count within 0.2 (61.0 s with merged mirror fingers), against the 25 s ceiling; with an ideal comparator 44.8 s. The bench's logic guards d_cosim against taking a clock edge twice. `.ci/run` prints the core count and the minutes of each stage. The real block's timing: open, conversion-bench item | not met: brief:budget/conversion_seconds |
 | R-3 | No way to run the front end on a boosted gate rail; the thick-oxide switch gates are ports | open: sensor_frontend (ports) and gate booster items; the second review's case 3 adds ports for the inverted phases | open |
 | R-4 | The before-extraction gate broke the open-items rules | open: transfer and before-extraction item; signoff/pending holds brief:schematic/ROW rows until then | open |
 | R-5 | The centroid fault could not be caught as planned; one rule (half a pitch plus one grid step, per axis) for generator and check | the rule is one function (`sharebal.primitives.pattern`), used by the BJT-array and mirror generators; tests/test_pattern.py holds it at exactly half a pitch plus a grid step (passes) and just past (fails), groups in both orders. The centroid check and its fault: open (primitives' sweep item) | rule done; check and fault open |

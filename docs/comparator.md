@@ -79,8 +79,10 @@ on uncommitted variants of the device table).
 
 ## Layout
 
-The cell is 53.6 um x 14.7 um (790 um2) and extracts to exactly its 14 devices, with 85 fF of
-wiring. Stage 1 is on the left, COS in the middle and stage 2 on the right. VDD runs along the
+The cell is 39.5 um x 20.0 um (790 um2, the plan allows about 1,500 um2 for the comparator with
+its capacitors) and extracts to exactly its 14 devices, with 85 fF of wiring (`signoff run
+signoff/sensor.toml`, commit 0f80f29). The picture `comparator.png` beside this page is drawn by
+`python -m sharebal.views.picture build/gds/comparator.gds docs/comparator.png`. Stage 1 is on the left, COS in the middle and stage 2 on the right. VDD runs along the
 top and VSS along the bottom, with the AZ and AZB buses under the VSS rail. The input node CI is
 under 1 um long, and G3 leaves the top plate of COS on a short met4 tab. No clock wire runs over
 or beside CI or G3. The remaining coupling onto them comes from the switches' own gate straps,

@@ -79,7 +79,7 @@ on uncommitted variants of the device table).
 
 ## Layout
 
-The cell is 39.5 um x 20.0 um (790 um2, the plan allows about 1,500 um2 for the comparator with
+The cell is 41.2 um x 19.2 um (790 um2, the plan allows about 1,500 um2 for the comparator with
 its capacitors) and extracts to exactly its 14 devices, with 85 fF of wiring (`signoff run
 signoff/sensor.toml`, commit 0f80f29). The picture `comparator.png` beside this page is drawn by
 `python -m sharebal.views.picture build/gds/comparator.gds docs/comparator.png`. Stage 1 is on the left, COS in the middle and stage 2 on the right. VDD runs along the

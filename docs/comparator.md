@@ -54,7 +54,7 @@ M2's bootstrapped gate capacitance and the two switches' junctions.
 Inverter A is self-biased at its switching threshold by SAZ while AZ is high. The offset capacitor
 then holds the difference between the first stage's output and that threshold. Inverter B is a
 copy of A, so its threshold lies at A's stored level and needs no autozero of its own. The gain
-after the offset capacitor resolves 0.1 mV of input to a full CMP level within 0.1 us of LAT's
+after the offset capacitor takes 0.1 mV of input to CMP's high or low level within 0.1 us of LAT's
 rise, so the latch is a sampling switch on CMP and not a regenerative pair.
 
 The charge that SAZ leaves on G3 as it opens is the largest error after autozero. SAZD, driven by

@@ -394,8 +394,8 @@ LOG2 = (LOG.replace("timepoints = 185102", "timepoints = 410").replace("t_end_ms
         .replace("n_shp = 712", "n_shp = 1").replace("n_shb = 287.99999", "n_shb = 1"))
 
 
-@pytest.mark.parametrize("vcd,rc", [(VCD, 0), (VCD.replace("#15626", "#14376"), 1)])
-def test_main_prints_its_figures_and_judges_the_phases(tmp_path, monkeypatch, capsys, vcd, rc):
+def _canned_run(tmp_path, monkeypatch, vcd):
+    """A fake ngspice that prints LOG2, dumps vcd and the memory figures; the bench's build in tmp_path."""
     (tmp_path / "canned.log").write_text(LOG2)
     (tmp_path / "canned.vcd").write_text(vcd)
     bindir = _fake_ngspice(tmp_path, f"""cat {tmp_path}/canned.log
@@ -408,6 +408,11 @@ printf 'vmhwm_kb = 81056\\nvmrss_kb = 77952\\n' > rss_ran.txt
     (tmp_path / "build" / "phases.so").write_text("")
     monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
     monkeypatch.setenv("PDK_ROOT", "/pdk")
+
+
+@pytest.mark.parametrize("vcd,rc", [(VCD, 0), (VCD.replace("#15626", "#14376"), 1)])
+def test_main_prints_its_figures_and_judges_the_phases(tmp_path, monkeypatch, capsys, vcd, rc):
+    _canned_run(tmp_path, monkeypatch, vcd)
     assert bs.main(["--cycles", "2"]) == rc
     out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
     assert out["n_cycles"] == "2" and out["timepoints_per_cycle_without_load"] == "205.00"
@@ -583,18 +588,7 @@ def test_an_azb_that_is_not_az_inverted_fails():
 
 
 def test_main_runs_each_comparator_and_fails_on_a_bad_comparator_file(tmp_path, monkeypatch, capsys):
-    (tmp_path / "canned.log").write_text(LOG2)
-    (tmp_path / "canned.vcd").write_text(VCD)
-    bindir = _fake_ngspice(tmp_path, f"""cat {tmp_path}/canned.log
-cp {tmp_path}/canned.vcd phases.vcd
-printf 'vmhwm_kb = 79008\\nvmrss_kb = 77200\\n' > rss_loaded.txt
-printf 'vmhwm_kb = 81056\\nvmrss_kb = 77952\\n' > rss_ran.txt
-""")
-    monkeypatch.setattr(bs, "BUILD", tmp_path / "build")
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "phases.so").write_text("")
-    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    _canned_run(tmp_path, monkeypatch, VCD)
     for name in ("none", "real"):
         assert bs.main(["--cycles", "2", "--comparator", name, "--tag", name]) == 0
         out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())

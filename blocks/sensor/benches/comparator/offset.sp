@@ -5,6 +5,7 @@
 * the fine one (4 uV steps) around it. d_m1, d_m2, d_man and d_mbn (V) add to the threshold
 * voltage of M1, M2, MAN and MBN; they need the schematic's device names (--schematic). vos (V)
 * is added to v_X as an input offset of the bench, which moves offset_uv by -vos.
+* The coarse staircase runs from vstart (-440 uV) to vstart + 20 vstep (+360 uV).
 * A staircase whose lowest step is decided high or whose highest step low has no threshold
 * inside it (or a comparator of the wrong sense): offset_uv is then 1e6.
 * Figures: offset_uv (signed), offset_abs_uv, flips (decision changes on the fine staircase).
@@ -35,6 +36,8 @@ Vpm1 pm1 0 {d_m1}
 Vpm2 pm2 0 {d_m2}
 Vpman pman 0 {d_man}
 Vpmbn pmbn 0 {d_mbn}
+Vfirst first 0 {vstart}
+Vstep step 0 {vstep}
 
 .control
 set num_threads=1
@@ -51,6 +54,10 @@ let value = v(pmbn)
 set plant_mbn = $&value
 let value = v(VDD) / 2
 set half = $&value
+let value = v(first)
+set coarse_first = $&value
+let value = v(step)
+set coarse_step = $&value
 * plant the threshold shifts (again after a reset, which drops them)
 if $plant_m1 <> 0
   let base = @m.xdut.xm1.x1.msky130_fd_pr__pfet_01v8_lvt[delvto]
@@ -70,7 +77,7 @@ if $plant_mbn <> 0
 end
 save v(CMP)
 
-* coarse staircase: 21 steps of 40 uV from -400 uV
+* coarse staircase: 21 steps of vstep from vstart
 tran 5n 220u 0 20n
 linearize v(CMP)
 let cmp = v(CMP)
@@ -90,7 +97,7 @@ if cmp[21 * 2000 + 1750] < $half
   let inside = 0
 end
 set coarse_inside = $&inside
-let fstart = -440e-6 + 40e-6 * (nlow - 0.5) - 44e-6
+let fstart = $coarse_first + $coarse_step * (nlow - 0.5) - 44e-6
 set fine_start = $&fstart
 
 * fine staircase: 23 steps of 4 uV round the coarse threshold

@@ -21,7 +21,7 @@ build:
 signoff: build
 	@$(call TIMED,signoff run signoff/sensor.toml,signoff sensor)
 
-test: install pytest build check-rings check-offset signoff-all pending
+test: install pytest build check-rings check-offset signoff-all check-devices pending
 
 pytest:
 	@$(call TIMED,$(PYTHON) -m pytest -q,pytest)
@@ -44,6 +44,12 @@ bench-speed:
 .PHONY: check-rings
 check-rings: build
 	$(PYTHON) -m sharebal.checks.rings build/gds/ptat_core.gds
+
+# Every built cell's extracted devices (signoff's netlists of signoff/sensor.toml) against the plan's
+# budget; a missing netlist fails.
+.PHONY: check-devices
+check-devices:
+	$(PYTHON) -m sharebal.checks.devices $(foreach c,$(basename $(notdir $(CASES))),build/signoff/sensor/netlists/$(c).spice)
 
 # The comparator's residual offset with threshold shifts of 15 mV planted in each stage's input
 # devices, both signs, on the schematic (the extracted devices have no names to plant on).

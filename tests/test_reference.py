@@ -34,8 +34,8 @@ def test_p2_fingers_add_up_to_k():
     (dict(k_out2=0), "k_out2"),
     (dict(n_r=0), "n_r"),
     (dict(m_inv=True), "m_inv"),
-    (dict(l_r=20.25), "l_r"),  # just past the models' 20.2 um
-    (dict(l_ip=20.25), "l_ip"),
+    (dict(l_r=20.2), "l_r"),  # the models' lmax, which no bin includes
+    (dict(l_ip=20.2), "l_ip"),
 ])
 def test_bad_parameters_refused(kwargs, name):
     with pytest.raises(ValueError, match=rf"^{name}\b"):
@@ -43,7 +43,19 @@ def test_bad_parameters_refused(kwargs, name):
 
 
 def test_longest_modelled_chain_device_is_drawn():
-    assert "l=20.2" in reference(l_r=20.2).spice()
+    assert "l=20.195" in reference(l_r=20.195).spice()
+
+
+def test_sensor_choice_without_dummies():
+    # one triode device, one pull-up, P2 of two units, no dummy at the mirror's ends
+    blk = reference(k=2, n_r=1, l_r=13.0, n_ip=1, l_ip=20.0, m_inv=1, w_inv=2.0, mirror_dummies=False)
+    text = blk.spice()
+    assert "XR1 X VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=13 nf=1" in text
+    assert "XIN RI N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1" in text
+    assert "XP2 N PB X VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 m=2" in text
+    assert "XDUM" not in text
+    # VSS still leaves on the lowest rail, though no device brings VSS to the right
+    assert blk.ports["VSS"][1].x2 > blk.ports["VSS"][1].x1
 
 
 def test_ports_labelled_in_the_written_gds(tmp_path):

@@ -43,8 +43,8 @@ def ptat_core_gds(tmp_path_factory):
 def test_ptat_core_passes_and_names_its_ring(ptat_core_gds):
     passed, lines = judge(ptat_core_gds)
     assert passed
-    assert lines == ["guard ring: ptat_core: the closed p-tap loop on VSS at (-1.020, -1.020)-(28.380, 28.380) um "
-                     "holds all 16 pnps (PNPID 82/44, dummies included)"]
+    assert lines == ["guard ring: ptat_core: the closed p-tap loop on VSS at (-1.020, -1.020)-(14.700, 14.700) um "
+                     "holds all 4 pnps (PNPID 82/44, dummies included)"]
 
 
 def test_bjt_array_alone_passes(tmp_path):

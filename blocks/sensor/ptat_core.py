@@ -17,6 +17,12 @@ from sharebal.primitives.bjt_array import bjt_array
 from sharebal.primitives.reference import RAIL, reference
 
 K_OUT2 = 10  # Q2's current over Q1's (the specification's 100 nA and 1 uA)
+
+# The sensor's choice within the device budget of 24 extracted devices (docs/ptat_core.md,
+# "Device count"): Q1 and Q2 of two units each cross-coupled with no dummies, no dummies at the
+# mirror's ends, P2 of two units, one triode device, and a start-up of one device each.
+ARRAY_ROWS = ("12", "21")
+REFERENCE = dict(k=2, n_r=1, l_r=13.0, n_ip=1, l_ip=20.0, m_inv=1, w_inv=2.0, mirror_dummies=False)
 BIAS_GAP = 1.0  # um, the array's guard ring to the reference's VSS rail
 WIRE = 0.40  # um, met2 emitter wires
 WIRE_GAP = 0.60  # um, emitter wires to the blocks beside them (m2.2 0.14)
@@ -24,8 +30,8 @@ WIRE_GAP = 0.60  # um, emitter wires to the blocks beside them (m2.2 0.14)
 
 def ptat_core(name="ptat_core"):
     """The sensing core as a Block: ports VDD (met1), VSS (met1), E1, E2 and PB (met2)."""
-    arr = bjt_array()
-    bias = reference(k_out2=K_OUT2)
+    arr = bjt_array(ARRAY_ROWS)
+    bias = reference(k_out2=K_OUT2, **REFERENCE)
     q1 = len(arr.groups["1"])
     q2 = len(arr.groups["2"])
     text = netlist.render("ptat_core", name=name, k_out2=K_OUT2, bias=bias.name, array=arr.name,

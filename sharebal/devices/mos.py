@@ -10,7 +10,7 @@ MODEL = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8",
 PMOS = ("pfet", "pfet_lvt")  # kinds drawn in their own n-well with an n-tap body
 L_MIN_UM = {"pfet_lvt": tech.LVT_PFET_L_MIN}  # um, least gate length where it is above poly.1a
 L_MAX_UM = 40.0  # um, the longest gate drawn (long triode devices); models stop at 20.2 um
-MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort bins (models_fet.spice)
+MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort bins, exclusive (models_fet.spice)
 
 SD_WIDTH = 0.29  # um, contacted source/drain region: licon.1 0.17 + 2 x 0.06 (licon.11 0.055 to
 # each gate; licon.5c 0.06 at the diffusion's ends; poly.7 0.25 at the ends)
@@ -141,9 +141,10 @@ def mos(kind, w_um, l_um, nf=1, name=None):
     (tt, a pfet at VSG 1.1 V: 0.567 uA as w=8 nf=8, 0.772 uA as w=1 m=8).
     netgen merges the parallel fingers on both sides (signoff run --only lvs
     on a scratch configuration of 12 devices and mirrors up to 8 fingers).
-    The kit's ngspice models have no bin for l above 20.2 um (ngspice 45 on
-    sky130.lib.spice: "could not find a valid modelname" at l = 20.25 um):
-    a longer device is drawn and signed off, but cannot be simulated.
+    The kit's ngspice models have no bin for l at or above 20.2 um, because a
+    bin's lmax is exclusive (ngspice 45 on sky130.lib.spice: "could not find a
+    valid modelname" at l = 20.2 um, while 20.195 um simulates): a longer
+    device is drawn and signed off, but cannot be simulated.
     """
     check(kind, w_um, l_um, nf)
     g = geometry(kind, w_um, l_um, nf)

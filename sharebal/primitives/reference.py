@@ -54,7 +54,7 @@ class Dev:
 
 
 def devices(k=8, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r=15.5, n_r=2, w_n=1.0, l_n=8.0, m_inv=2,
-            w_ip=0.42, l_ip=15.5, n_ip=2, w_s=0.42, l_s=1.0):
+            w_ip=0.42, l_ip=15.5, n_ip=2, w_s=0.42, l_s=1.0, w_inv=None):
     """The column's devices, top to bottom (list of Dev), for the parameters of reference()."""
     devs = []
     for i in range(n_r):  # triode chain VDD -> R1 -> ... -> X, each next one flipped so that D meets S
@@ -74,7 +74,8 @@ def devices(k=8, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r=15.5, n_r=2, w_n=1.0, l_n
                         d="RI" if i == n_ip - 1 else f"I{i + 1}", g="N", s="VDD" if i == 0 else f"I{i}", b="VDD"))
     devs.append(Dev("N2", "nfet", w_n, l_n, 1, False, d="N", g="N", s="VSS", b="VSS"))
     devs.append(Dev("N1", "nfet", w_n, l_n, 1, False, d="G", g="N", s="VSS", b="VSS"))
-    devs.append(Dev("IN", "nfet", w_n, l_n, m_inv, False, d="RI", g="N", s="VSS", b="VSS"))
+    devs.append(Dev("IN", "nfet", w_n if w_inv is None else w_inv, l_n, m_inv, False, d="RI", g="N", s="VSS",
+                    b="VSS"))
     devs.append(Dev("S", "nfet", w_s, l_s, 1, False, d="G", g="RI", s="VSS", b="VSS"))
     return devs
 
@@ -85,8 +86,8 @@ def _check(k, k_out2, n_r, n_ip, m_inv, l_r, l_ip):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise ValueError(f"{pname} must be a whole number >= {least}, not {value!r}")
     for pname, value in (("l_r", l_r), ("l_ip", l_ip)):
-        if value > mosdev.MODEL_L_MAX_UM + 1e-9:
-            raise ValueError(f"{pname} {value} um: the kit's models stop at {mosdev.MODEL_L_MAX_UM} um; "
+        if value > mosdev.MODEL_L_MAX_UM - 1e-9:
+            raise ValueError(f"{pname} {value} um: the kit's models take lengths below {mosdev.MODEL_L_MAX_UM} um; "
                              f"use more devices in the chain")
 
 
@@ -104,20 +105,23 @@ def _spice(name, mirror_name, k_out2, devs, n_r, n_ip, k, m_inv):
 
 
 def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r=15.5, n_r=2, w_n=1.0,
-              l_n=8.0, m_inv=2, w_ip=0.42, l_ip=15.5, n_ip=2, w_s=0.42, l_s=1.0):
+              l_n=8.0, m_inv=2, w_ip=0.42, l_ip=15.5, n_ip=2, w_s=0.42, l_s=1.0, w_inv=None,
+              mirror_dummies=True):
     """The current reference and its 1:1:k_out2 output mirror as a Block (ports VDD, VSS, OUT1, OUT2, PB).
 
     k: P2's width over the diode unit's (P2 is k x w_unit wide, l_unit long);
     w_unit, l_unit (um): the mirror's unit and P2's length; w_r, l_r (um), n_r:
     each triode device of the resistor chain and their number; w_n, l_n (um):
-    N1 and N2; m_inv: the start-up pull-down's fingers (each w_n x l_n); w_ip,
-    l_ip (um), n_ip: the start-up pull-up chain; w_s, l_s (um): the start-up
-    switch. Every length at most the models' 20.2 um.
+    N1 and N2; m_inv: the start-up pull-down's fingers, each w_inv (um, default
+    w_n) x l_n; w_ip, l_ip (um), n_ip: the start-up pull-up chain; w_s, l_s
+    (um): the start-up switch; mirror_dummies: a dummy unit at each end of the
+    mirror's row. Every length below the models' 20.2 um.
     """
     _check(k, k_out2, n_r, n_ip, m_inv, l_r, l_ip)
-    pattern = "D" + "B" * (k_out2 // 2) + "AI" + "B" * (k_out2 - k_out2 // 2) + "D"
+    end = "D" if mirror_dummies else ""
+    pattern = end + "B" * (k_out2 // 2) + "AI" + "B" * (k_out2 - k_out2 // 2) + end
     mir = mirror(pattern, w_unit, l_unit, 1, name=f"{name}_mirror")
-    devs = devices(k, w_unit, l_unit, w_r, l_r, n_r, w_n, l_n, m_inv, w_ip, l_ip, n_ip, w_s, l_s)
+    devs = devices(k, w_unit, l_unit, w_r, l_r, n_r, w_n, l_n, m_inv, w_ip, l_ip, n_ip, w_s, l_s, w_inv)
     blk = Block(name, _spice(name, mir.name, k_out2, devs, n_r, n_ip, k, m_inv))
     c = blk.cell
 
@@ -191,8 +195,10 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
         trunk_x[(n, "R")] = (x1, round(x1 + TRUNK, 6))
 
     # rails under the column for the nets that have trunks on both sides; VSS lowest (port)
-    both = [n for n in nets_l if n in nets_r]
+    # VSS always gets the lowest rail (the port), across the column even with no trunk on the right
+    both = [n for n in nets_l if n in nets_r or n == "VSS"]
     both.sort(key=lambda n: n == "VSS")
+    right_edge = max([col_x2] + [tx2 for (_, side), (_, tx2) in trunk_x.items() if side == "R"])
     rail_y = {}
     for i, n in enumerate(both):
         y2 = round(bottom - CHANNEL_GAP - i * RAIL_PITCH, 6)
@@ -215,9 +221,11 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
         reach[(net, side)] += [box.y1, box.y2]
     for n, (ry1, ry2) in rail_y.items():
         lx1, _ = trunk_x[(n, "L")]
-        _, rx2 = trunk_x[(n, "R")]
+        rx2 = trunk_x[(n, "R")][1] if (n, "R") in trunk_x else right_edge
         draw.rect(c, tech.MET1, draw.Box(lx1, ry1, rx2, ry2))
         for side in "LR":
+            if (n, side) not in trunk_x:
+                continue
             tx1, tx2 = trunk_x[(n, side)]
             draw.via12(c, draw.Box(tx1, ry1, tx2, ry2))
             reach[(n, side)] += [ry1, ry2]
@@ -251,7 +259,8 @@ def reference(name="bias", k=8, k_out2=10, w_unit=1.0, l_unit=8.0, w_r=0.42, l_r
         blk.add_port(p, tech.MET2, draw.Box(b.x1, b.y1, round(max(right, mx + mb.x2), 6), b.y2))
     blk.add_port("VDD", tech.MET1, vdd_bar)
     vss = rail_y["VSS"]
-    blk.add_port("VSS", tech.MET1, draw.Box(trunk_x[("VSS", "L")][0], vss[0], trunk_x[("VSS", "R")][1], vss[1]))
+    vss_x2 = trunk_x[("VSS", "R")][1] if ("VSS", "R") in trunk_x else right_edge
+    blk.add_port("VSS", tech.MET1, draw.Box(trunk_x[("VSS", "L")][0], vss[0], vss_x2, vss[1]))
     g_reach = reach[("G", "L")]
     blk.add_port("PB", tech.MET2, draw.Box(gx1, min(g_reach), gx2, max(g_reach)))
     return blk

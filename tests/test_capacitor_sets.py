@@ -13,7 +13,7 @@ spec = importlib.util.spec_from_file_location("capacitor_sets", ROOT / "blocks/s
 cs = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cs)
 
-# tt, 27 C, ptat_core's schematic (docs/characterisation/ptat_core.csv): vBE1 0.60184 V, dv -60.283 mV
+# tt, 27 C, ptat_core's schematic (docs/characterisation/ptat_core.csv at commit 8ed3c66): vBE1 0.60184 V, dv -60.283 mV
 VBE, DV = 0.60184, -0.060283
 
 

@@ -17,7 +17,9 @@ and the Q1/Q2 pnp array.
     make test    # pytest, the build, `signoff run` on every configuration that exists, the open items printed
 
 `make bench-speed` times one 1000-cycle conversion of a stand-in netlist of the front end's size
-(docs/bench-speed.md). `make pictures` redraws the pictures of the primitives in docs/primitives/.
+(docs/bench-speed.md). `make check-devices`, part of `make test`, counts each built cell's
+extracted devices after `signoff run` and fails above the cell's budget (ptat_core 24,
+comparator 14), because every device costs conversion time. `make pictures` redraws the pictures of the primitives in docs/primitives/.
 `python -m sharebal.build CASE.py` writes one case's GDS and SPICE. `signoff sim signoff/sensor.toml
 core --at temp=27` prints ptat_core's vBE1, delta-vBE and the currents of Q1 and Q2 at each corner.
 

@@ -123,6 +123,15 @@ The triode devices' gates are on VSS, so their resistance follows VDD, and so do
 | ss | 60.522 / 87.378 / 120.72 | 0.59205 / 0.60170 / 0.61019 | -60.359 / -60.306 |
 | ff | 80.151 / 113.63 / 152.85 | 0.59056 / 0.59971 / 0.60747 | -60.265 / -60.236 |
 
+At the crossings of the corners with the low supply the core still starts and holds its ratio
+(`signoff sim signoff/sensor.toml core_startup --corner C --at temp=T --at vdd=1.62`, extracted,
+commit 0463d90):
+
+| corner | T (C) | t_start_us | iq1_na | dvbe_mv | ratio_q2_q1 |
+|---|---|---|---|---|---|
+| ss | 0 | 17.747 | 57.358 | -54.953 | 9.9955 |
+| ff | 60 | 15.436 | 84.726 | -66.900 | 9.9960 |
+
 dv barely moves, but vBE1 moves by about 8.7 mV for 10 % of supply, which the readout takes as
 about 4 K (vBE1 falls by about 2 mV/K). The specification holds VDD at 1.8 V in every row, so no
 row sees this; a user who feeds the sensor from a noisy or drooping rail would. A reference whose

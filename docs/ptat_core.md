@@ -124,8 +124,8 @@ The triode devices' gates are on VSS, so their resistance follows VDD, and so do
 | ff | 80.151 / 113.63 / 152.85 | 0.59056 / 0.59971 / 0.60747 | -60.265 / -60.236 |
 
 At the crossings of the corners with the low supply the core still starts and holds its ratio
-(`signoff sim signoff/sensor.toml core_startup --corner C --at temp=T --at vdd=1.62`, extracted,
-commit 0463d90):
+(`signoff sim signoff/sensor.toml core_startup --corner C --at temp=T --at vdd=1.62` for
+t_start_us, the same with `core` for the rest, extracted, commit 0463d90):
 
 | corner | T (C) | t_start_us | iq1_na | dvbe_mv | ratio_q2_q1 |
 |---|---|---|---|---|---|

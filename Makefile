@@ -8,7 +8,7 @@ CONFIGS := signoff/sensor.toml
 TIMED = t0=$$(date +%s); $(1); rc=$$?; \
 	awk -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "stage $(2): %.1f min\n", s / 60 }'; exit $$rc
 
-.PHONY: all install build signoff test pytest signoff-all pending bench-speed pictures clean
+.PHONY: all install build signoff test pytest signoff-all pending bench-speed bench-speed-devices pictures clean
 
 all: install build signoff
 
@@ -39,6 +39,10 @@ pending:
 
 bench-speed:
 	$(PYTHON) blocks/sensor/benches/speed/run.py
+
+# What an idle device of each kind adds to a conversion (comparator none, 3 runs of each deck).
+bench-speed-devices:
+	$(PYTHON) blocks/sensor/benches/speed/run.py --device-cost
 
 # The project's ring check (design review R-6) on the built ptat_core.
 .PHONY: check-rings

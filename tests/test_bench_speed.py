@@ -7,6 +7,8 @@ import importlib.util
 import os
 import re
 import stat
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -75,6 +77,7 @@ def test_a_good_log_gives_its_figures():
     (LOG.replace("Total elapsed time (seconds) = 5.500 \n", ""), "after the load"),
     (LOG.replace("= 185.750", "= 5.000"), "not positive"),
     (LOG.replace("= 185.750", "= 5.500"), "not positive"),       # equal: just past
+    (LOG.replace("= 185.750", "= 185.750s"), "after tran: found 0"),
     (LOG.replace("Rejected timepoints = 55700\n", ""), "Rejected timepoints: found 0"),
     (LOG.replace("Transient iterations = 895000", "Transient iterations = -"),
      "Transient iterations: found 0"),
@@ -597,3 +600,233 @@ def test_main_runs_each_comparator_and_fails_on_a_bad_comparator_file(tmp_path, 
     monkeypatch.setattr(bs, "COMPARATOR_PY", tmp_path / "absent.py")
     assert bs.main(["--cycles", "2", "--comparator", "real"]) == 1
     assert "cannot load" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- cost of an idle device
+
+IDLE_LINES = {
+    "pfet_01v8": r"VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=1\.0 L=8\.0",
+    "pfet_01v8_lvt": r"VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1\.0 L=0\.5",
+    "nfet_01v8": r"VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1\.0 L=8\.0",
+    "nfet_g5v0d10v5": r"VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2\.0 L=0\.5",
+    "pnp_05v5_W3p40L3p40": r"VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    "cap_mim_m3_1": r"VSS VSS mim",
+}
+COUNT_KEYS = {"pfet_01v8": "pfet", "pfet_01v8_lvt": "lvt", "nfet_01v8": "nfet",
+              "nfet_g5v0d10v5": "thick", "pnp_05v5_W3p40L3p40": "pnp", "cap_mim_m3_1": "mim"}
+
+
+@pytest.mark.parametrize("kind", bs.IDLE_KINDS)
+def test_the_deck_has_exactly_the_idle_devices_asked_for(monkeypatch, kind):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    base_text, base = bs.render_deck(bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator="none"))
+    n = bs.N_IDLE[kind]
+    text, counts = bs.render_deck(bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator="none",
+                                                 idle_kind=kind, n_idle=n))
+    print(f"{kind}: {n} idle devices")
+    lines = re.findall(r"^XIDLE\d+ .*$", text, re.M)
+    assert len(lines) == n and len(set(lines)) == n
+    assert all(re.fullmatch(r"XIDLE\d+ " + IDLE_LINES[kind], line) for line in lines)
+    assert not re.search(r"\bm=", "\n".join(lines), re.I)
+
+    # count_devices sees them in their own kind and nowhere else
+    key = COUNT_KEYS[kind]
+    assert counts[key] == base[key] + n
+    assert {k: v for k, v in counts.items() if k not in (key, "mos", "mos_units")} == \
+        {k: v for k, v in base.items() if k not in (key, "mos", "mos_units")}
+    assert f"* Idle devices: {n} {kind}, every terminal on one supply" in text
+    assert "XIDLE" not in base_text and "* Idle devices: none." in base_text
+
+
+def test_the_idle_count_and_kind_are_checked(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+
+    def params(**kwargs):
+        return bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator="none", **kwargs)
+    text, _ = bs.render_deck(params(idle_kind="pfet_01v8", n_idle=0))
+    assert "XIDLE" not in text
+    text, _ = bs.render_deck(params(idle_kind="pfet_01v8", n_idle=1))
+    assert len(re.findall(r"^XIDLE", text, re.M)) == 1
+    for n in (-1, 2.0, True, "20"):
+        with pytest.raises(bs.BenchError, match="n_idle must be"):
+            params(idle_kind="pfet_01v8", n_idle=n)
+    for kind in (None, "pfet_01v8_hvt", "pnp_05v5"):
+        with pytest.raises(bs.BenchError, match="idle_kind must be"):
+            params(idle_kind=kind, n_idle=1)
+
+    # a kind the template does not draw must not pass as a deck without idle devices
+    with pytest.raises(bs.BenchError, match="has 0 idle devices, not 3"):
+        bs.render_deck(dict(params(), idle_kind="pfet_01v8_hvt", n_idle=3))
+
+
+def _times(base, idle, kind="pfet_01v8"):
+    return {"base": list(base), kind: list(idle)}
+
+
+def test_the_cost_of_an_idle_device_by_hand():
+    # base 10.0 s, with 20 devices 13.6 s, over 100 cycles
+    cost = bs.device_cost(_times([10.0] * 3, [13.6] * 3), {"pfet_01v8": 20}, 100, n=100)
+    assert cost["pfet_01v8"]["per_device_min"] == pytest.approx(0.18)
+    assert cost["pfet_01v8"]["per_device_median"] == pytest.approx(0.18)
+    cost = bs.device_cost(_times([10.0] * 3, [13.6] * 3), {"pfet_01v8": 20}, 100)
+    fig = cost["pfet_01v8"]
+    assert fig["per_device_min"] == pytest.approx(1.8) and fig["per_device_median"] == pytest.approx(1.8)
+    assert fig["added_min"] == pytest.approx(36.0) and fig["min"] == pytest.approx(136.0)
+    assert cost["base"]["median"] == pytest.approx(100.0)
+    # a 1000-cycle run is not scaled; one cycle is the least run
+    cost = bs.device_cost(_times([10.0] * 3, [13.6] * 3), {"pfet_01v8": 20}, 1000)
+    assert cost["pfet_01v8"]["per_device_min"] == pytest.approx(0.18)
+    cost = bs.device_cost(_times([0.01] * 3, [0.0136] * 3), {"pfet_01v8": 20}, 1)
+    assert cost["pfet_01v8"]["per_device_min"] == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("base,idle", [
+    ([10.0, 12.0, 11.0], [14.0, 13.6, 20.0]),
+    ([12.0, 10.0, 11.0], [20.0, 14.0, 13.6]),
+    ([11.0, 12.0, 10.0], [13.6, 20.0, 14.0]),
+])
+def test_the_least_and_the_median_run_in_any_order(base, idle):
+    cost = bs.device_cost(_times(base, idle), {"pfet_01v8": 20}, 100, n=100)
+    assert (cost["base"]["min"], cost["base"]["median"], cost["base"]["max"]) == (10.0, 11.0, 12.0)
+    fig = cost["pfet_01v8"]
+    assert (fig["min"], fig["median"], fig["max"]) == (13.6, 14.0, 20.0)
+    assert fig["per_device_min"] == pytest.approx(0.18)              # 13.6 - 10.0
+    assert fig["per_device_median"] == pytest.approx(0.15)           # 14.0 - 11.0
+
+
+def test_a_deck_faster_with_idle_devices_keeps_its_negative_cost():
+    cost = bs.device_cost(_times([13.6] * 3, [10.0] * 3), {"pfet_01v8": 20}, 100, n=100)
+    assert cost["pfet_01v8"]["per_device_min"] == pytest.approx(-0.18)
+
+
+@pytest.mark.parametrize("times,msg", [
+    ({"pfet_01v8": [13.6] * 3}, "base: 3 run times needed"),
+    ({"base": [10.0] * 3}, "pfet_01v8: 3 run times needed"),
+    (_times([10.0] * 3, [13.6] * 2), "3 run times needed"),           # one run short
+    (_times([10.0] * 3, [13.6] * 4), "3 run times needed"),           # one run over
+    ({"base": [10.0] * 3, "pfet_01v8": None}, "3 run times needed"),
+    (_times([10.0] * 3, [13.6, None, 13.6]), "not a positive number"),
+    (_times([10.0] * 3, [13.6, float("nan"), 13.6]), "not a positive number"),
+    (_times([10.0] * 3, [13.6, float("inf"), 13.6]), "not a positive number"),
+    (_times([10.0, 0.0, 10.0], [13.6] * 3), "not a positive number"),  # zero is no run time
+    (_times([10.0, -1.0, 10.0], [13.6] * 3), "not a positive number"),
+    (_times([10.0] * 3, [13.6, "13.6", 13.6]), "not a positive number"),
+    (_times([10.0] * 3, [13.6, True, 13.6]), "not a positive number"),
+])
+def test_a_missing_or_garbled_run_time_fails(times, msg):
+    with pytest.raises(bs.BenchError, match=msg):
+        bs.device_cost(times, {"pfet_01v8": 20}, 100)
+
+
+def test_a_run_time_just_over_zero_is_read():
+    cost = bs.device_cost(_times([1e-9] * 3, [2e-9] * 3), {"pfet_01v8": 1}, 1000)
+    assert cost["pfet_01v8"]["per_device_min"] == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("n_idle,n_run,n,msg", [
+    (0, 100, 1000, "at least 1"),
+    (True, 100, 1000, "at least 1"),
+    (20, 0, 1000, "cycles"),
+    (20, 100, 0, "cycles"),
+    (20, 100.0, 1000, "cycles"),
+])
+def test_a_bad_count_fails(n_idle, n_run, n, msg):
+    with pytest.raises(bs.BenchError, match=msg):
+        bs.device_cost(_times([10.0] * 3, [13.6] * 3), {"pfet_01v8": n_idle}, n_run, n)
+
+
+def test_the_cost_report_names_its_units_once():
+    n_idle = {"pfet_01v8": 20, "cap_mim_m3_1": 200}
+    times = {"base": [10.0, 11.0, 12.0], "pfet_01v8": [13.6, 14.0, 20.0], "cap_mim_m3_1": [10.5, 11.0, 11.5]}
+    cost = bs.device_cost(times, n_idle, 100)
+    text = bs.cost_report(cost, n_idle, {"base": 140.0, "pfet_01v8": 140.0, "cap_mim_m3_1": 141.5},
+                          "abc1234", "none", 100)
+    lines = dict(line.split(" = ", 1) for line in text.splitlines())
+    assert len(lines) == len(text.splitlines())
+    assert (lines["cycles_per_run"], lines["cycles_scaled_to"], lines["runs_per_configuration"]) == ("100", "1000", "3")
+    assert lines["ngspice_processes_at_once"] == "3"
+    assert lines["base_tran_s_per_conversion_median"] == "110.00"
+    assert lines["pfet_01v8_s_per_device_per_conversion_min"] == "1.800"
+    assert lines["pfet_01v8_s_per_device_per_conversion_median"] == "1.500"
+    assert lines["pfet_01v8_s_added_per_conversion_min"] == "36.00"
+    assert lines["pfet_01v8_tran_s_per_conversion_max"] == "200.00"
+    assert lines["cap_mim_m3_1_s_per_device_per_conversion_median"] == "0.000"
+    assert lines["cap_mim_m3_1_s_per_device_per_conversion_min"] == "0.025"
+    assert lines["cap_mim_m3_1_timepoints_per_cycle_median"] == "141.50"
+
+
+def test_jobs_run_at_most_three_at_once_and_in_their_order():
+    lock, now, most = threading.Lock(), [0], [0]
+
+    def job(k):
+        def call():
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            time.sleep(0.05)
+            with lock:
+                now[0] -= 1
+            return {"tran_wall_s": float(k)}
+        return call
+    jobs = [(f"c{k % 2}", job(k)) for k in range(8)]
+    figs = bs.run_jobs(jobs, 3)
+    assert most[0] == 3
+    assert [f["tran_wall_s"] for f in figs["c0"]] == [0, 2, 4, 6]
+    assert [f["tran_wall_s"] for f in figs["c1"]] == [1, 3, 5, 7]
+
+
+def test_a_failed_job_fails_the_lot_and_stops_the_rest():
+    ran = []
+
+    def call(k):
+        ran.append(k)
+        if k == 0:
+            raise bs.BenchError("base-1: ngspice exited 1")
+        time.sleep(0.05)
+        return {"tran_wall_s": 1.0}
+    with pytest.raises(bs.BenchError, match="base-1"):
+        bs.run_jobs([("c", lambda k=k: call(k)) for k in range(12)], 1)
+    assert ran == [0]
+
+
+def _cost_run(tmp_path, monkeypatch, garble=""):
+    """A fake ngspice whose transient is 10 s plus 10 ms an idle device (2 cycles); garble: a kind whose log is bad."""
+    (tmp_path / "canned.log").write_text(LOG2)
+    (tmp_path / "canned.vcd").write_text(VCD)
+    bad = f"grep -q '^XIDLE.*{garble}' standin.sp && {{ sed 's/= 185.750/= x185.750/' {tmp_path}/canned.log; exit 0; }}\n" \
+        if garble else ""
+    bindir = _fake_ngspice(tmp_path, f"""cp {tmp_path}/canned.vcd phases.vcd
+{bad}n=$(grep -c '^XIDLE' standin.sp)
+sed "s/= 185.750/= $(awk -v n=$n 'BEGIN {{ printf "%.3f", 15.5 + n * 0.01 }}')/" {tmp_path}/canned.log
+""")
+    monkeypatch.setattr(bs, "BUILD", tmp_path / "build")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "phases.so").write_text("")
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+
+
+def test_main_prints_the_cost_of_each_kind(tmp_path, monkeypatch, capsys):
+    _cost_run(tmp_path, monkeypatch)
+    assert bs.main(["--device-cost", "--cycles", "2"]) == 0
+    captured = capsys.readouterr()
+    out = dict(line.split(" = ", 1) for line in captured.out.splitlines())
+    assert "scaled linearly to 1000" in captured.err
+    assert out["comparator"] == "none" and out["cycles_per_run"] == "2"
+    assert out["base_tran_s_per_conversion_min"] == "5000.00"
+    for kind in bs.IDLE_KINDS:
+        # 10 ms a device over 2 cycles: 5 s a device per 1000 cycles
+        assert out[f"{kind}_s_per_device_per_conversion_min"] == "5.000"
+        assert out[f"{kind}_s_per_device_per_conversion_median"] == "5.000"
+        assert float(out[f"{kind}_s_added_per_conversion_min"]) == pytest.approx(5.0 * bs.N_IDLE[kind])
+    runs = sorted(p.name for p in (tmp_path / "build" / "device-cost").iterdir())
+    assert len(runs) == len(bs.IDLE_KINDS) * 3 + 3 and "base-3" in runs
+    assert "BCMP" in (tmp_path / "build" / "device-cost" / "pfet_01v8-2" / "standin.sp").read_text()
+
+
+def test_main_fails_when_one_run_is_garbled(tmp_path, monkeypatch, capsys):
+    _cost_run(tmp_path, monkeypatch, garble="pnp")
+    assert bs.main(["--device-cost", "--cycles", "2"]) == 1
+    captured = capsys.readouterr()
+    assert "per_device" not in captured.out
+    assert "pnp_05v5_W3p40L3p40-" in captured.err and "elapsed time after tran" in captured.err

@@ -30,13 +30,16 @@ Prints `name = number` lines; exits non-zero when ngspice fails or a figure
 cannot be read. Everything it makes goes to build/bench-speed/.
 
     python3 blocks/sensor/benches/speed/run.py
+    python3 blocks/sensor/benches/speed/run.py --device-cost
 """
 
 import argparse
+import concurrent.futures
 import importlib.util
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import time
@@ -93,6 +96,17 @@ LVT = KIT_PREFIX + "pfet_01v8_lvt"
 NFET = KIT_PREFIX + "nfet_01v8"
 PNP = KIT_PREFIX + "pnp_05v5_W3p40L3p40"
 MIM = KIT_PREFIX + "cap_mim_m3_1"
+
+# idle devices the template can add, and how many --device-cost adds of each
+IDLE_KINDS = ("pfet_01v8", "pfet_01v8_lvt", "nfet_01v8", "nfet_g5v0d10v5", "pnp_05v5_W3p40L3p40",
+              "cap_mim_m3_1")
+# about as many MIM dummies as the capacitor array is expected to add (not drawn yet)
+N_IDLE = {"pfet_01v8": 20, "pfet_01v8_lvt": 20, "nfet_01v8": 20, "nfet_g5v0d10v5": 20,
+          "pnp_05v5_W3p40L3p40": 20, "cap_mim_m3_1": 200}
+IDLE_MOS_W_UM, IDLE_MOS_L_UM = 1.0, 8.0     # the sensing core's mirror unit
+IDLE_LVT_W_UM, IDLE_LVT_L_UM = 1.0, 0.5
+COST_REPEATS = 3        # runs of each configuration
+COST_PROCESSES = 3      # ngspice processes at once
 
 
 class BenchError(Exception):
@@ -160,17 +174,23 @@ def summarize_counts(counts):
 
 def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge_s=T_EDGE_S,
                 cosim_delay_s=COSIM_DELAY_S, merge_fingers=False, tmax_s=None,
-                comparator="standin", comparator_deck=""):
+                comparator="standin", comparator_deck="", idle_kind=None, n_idle=0):
     """Values the template takes (units in the names).
 
     tstep_s: print step, s; tmax_s: largest internal step, s (None: ngspice's
     default, which is the print step here). comparator: one of COMPARATORS;
     comparator_deck: the real comparator's subcircuits (see comparator_deck()).
+    idle_kind, n_idle: n_idle idle devices of one of IDLE_KINDS, every terminal
+    on one supply (none when n_idle is 0).
     """
     if comparator not in COMPARATORS:
         raise BenchError(f"comparator must be one of {', '.join(COMPARATORS)}, not {comparator!r}")
     if comparator == "real" and not comparator_deck.strip():
         raise BenchError("the real comparator needs its deck")
+    if isinstance(n_idle, bool) or not isinstance(n_idle, int) or n_idle < 0:
+        raise BenchError(f"n_idle must be a whole number of at least 0, not {n_idle!r}")
+    if n_idle and idle_kind not in IDLE_KINDS:
+        raise BenchError(f"idle_kind must be one of {', '.join(IDLE_KINDS)}, not {idle_kind!r}")
     return dict(
         n_tot=n_tot, model_lib=str(Path(os.environ["PDK_ROOT"]) / MODEL_LIB), corner=CORNER, temp_c=TEMP_C, options=options,
         sw_w_um=2.0, sw_l_um=0.5, mim_w_um=6.92,
@@ -182,6 +202,9 @@ def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge
         tstep_s=tstep_s, tmax_s=tmax_s, tstop_s=n_tot / F_CS_HZ, saves=saves,
         clkb_delay_s=CLKB_DELAY_S, phases=PHASES, phase_nets=PHASE_NETS, phases_vcd=PHASES_VCD,
         comparator=comparator, comparator_deck=comparator_deck.strip(), sign_width_v=SIGN_WIDTH_V,
+        idle_kind=idle_kind if n_idle else None, n_idle=n_idle,
+        idle_mos_w_um=IDLE_MOS_W_UM, idle_mos_l_um=IDLE_MOS_L_UM,
+        idle_lvt_w_um=IDLE_LVT_W_UM, idle_lvt_l_um=IDLE_LVT_L_UM,
     )
 
 
@@ -192,7 +215,13 @@ def render_deck(params):
     template = env.get_template("standin.sp.j2")
     blank = {k: 0 for k in ("mos", "mos_units", "thick", "pfet", "lvt", "nfet", "pnp", "mim", "wire")}
     counts = summarize_counts(count_devices(template.render(counts=blank, **params)))
-    return template.render(counts=counts, **params), counts
+    text = template.render(counts=counts, **params)
+
+    # check the idle lines against the count asked for
+    idle = len(re.findall(r"^XIDLE\d+ ", text, re.M))
+    if idle != params["n_idle"]:
+        raise BenchError(f"the deck has {idle} idle devices, not {params['n_idle']}")
+    return text, counts
 
 
 def _defines(deck, name):
@@ -344,7 +373,7 @@ def parse_log(log, tstop_s=N_TOT / F_CS_HZ):
     for name, label in COUNTERS.items():
         fig[name] = _one(rf"^{label} = {NUMBER}\s*$", ran, label)
     fig["cosim_behind"] = loaded.count(COSIM_BEHIND)   # tran prints them before "ran"
-    elapsed = r"^Total elapsed time \(seconds\) = " + NUMBER
+    elapsed = r"^Total elapsed time \(seconds\) = " + NUMBER + r"\s*$"
     t_load = _one(elapsed, loaded, "elapsed time after the load")
     t_ran = _one(elapsed, ran, "elapsed time after tran")
     fig["tran_wall_s"] = t_ran - t_load
@@ -546,6 +575,159 @@ def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT, comparator=
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- cost of an idle device
+
+def cost_configs():
+    """(name, idle kind, idle devices) of each configuration --device-cost runs, the bare deck first."""
+    return [("base", None, 0)] + [(kind, kind, N_IDLE[kind]) for kind in IDLE_KINDS]
+
+
+def timed_run(run_dir, text, tstop_s, n_cycles, edges=4, delay_s=COSIM_DELAY_S):
+    """One ngspice run of deck text in run_dir; its figures once its phases and shares are checked."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / "rss.sh").write_text(RSS_SCRIPT)
+    deck = run_dir / "standin.sp"
+    deck.write_text(text)
+    vcd = run_dir / PHASES_VCD
+    vcd.unlink(missing_ok=True)
+    log = run_dir / "run.log"
+    try:
+        run_ngspice(deck, log)
+        fig = parse_log(log.read_text(), tstop_s)
+        if not vcd.exists():
+            raise BenchError(f"ngspice wrote no {PHASES_VCD}")
+        errors = phase_errors(vcd.read_text(), tstop_s, edges, delay_s)
+        if errors:
+            raise BenchError(f"{errors} phase edges off the plan's grid (see {vcd})")
+        check_toggling(fig, n_cycles)
+    except BenchError as err:
+        raise BenchError(f"{run_dir.name}: {err}") from None
+    return fig
+
+
+def run_jobs(jobs, processes=COST_PROCESSES):
+    """Run jobs [(name, call)] with at most `processes` at once, in their order; {name: [figures]}.
+
+    The first failure cancels the jobs not yet started and is raised once the
+    running ones have ended.
+    """
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
+        futures = {pool.submit(call): name for name, call in jobs}
+        try:
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                fig = future.result()
+                print(f"bench-speed: {futures[future]} done ({done} of {len(jobs)}), "
+                      f"tran {fig['tran_wall_s']:.2f} s", file=sys.stderr, flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    for name, _ in jobs:
+        results.setdefault(name, [])
+    for future, name in futures.items():
+        results[name].append(future.result())
+    return results
+
+
+def _run_times(values, name, repeats):
+    if not isinstance(values, (list, tuple)) or len(values) != repeats:
+        raise BenchError(f"{name}: {repeats} run times needed, not {values!r}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise BenchError(f"{name}: a run time is not a positive number: {value!r}")
+    return values
+
+
+def device_cost(tran_s, n_idle, n_run, n=N_TOT, repeats=COST_REPEATS):
+    """Seconds that idle devices add to n cycles, from transients of runs of n_run cycles.
+
+    tran_s: {configuration: [transient of each run, s]}, "base" the deck without
+    idle devices; n_idle: {kind: idle devices in its deck}. Every run time scales
+    by n / n_run. Returns {"base": {min, median, max}, kind: {min, median, max,
+    added_min, added_median, per_device_min, per_device_median}}, where min and
+    median are the least and the median run of a configuration, and a cost is
+    taken from the base's figure of the same kind. A negative cost is kept.
+    BenchError when a run time is missing or not a positive number, or a count is bad.
+    """
+    if isinstance(n_run, bool) or not isinstance(n_run, int) or n_run < 1 \
+            or isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise BenchError("cycles must be whole numbers of at least 1")
+    scale = n / n_run
+
+    def spread(name):
+        values = [v * scale for v in _run_times(tran_s.get(name), name, repeats)]
+        return {"min": min(values), "median": statistics.median(values), "max": max(values)}
+
+    base = spread("base")
+    out = {"base": base}
+    for kind, count in n_idle.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise BenchError(f"{kind}: idle devices must be a whole number of at least 1, not {count!r}")
+        fig = spread(kind)
+        for stat in ("min", "median"):
+            fig["added_" + stat] = fig[stat] - base[stat]
+            fig["per_device_" + stat] = fig["added_" + stat] / count
+        out[kind] = fig
+    return out
+
+
+def cost_report(cost, n_idle, timepoints, commit, comparator, n_run, n=N_TOT,
+                repeats=COST_REPEATS, processes=COST_PROCESSES):
+    """The printed lines of --device-cost, `name = number` (units in the names).
+
+    timepoints: {configuration: median accepted timepoints a cycle}.
+    """
+    lines = [
+        f"commit = {commit}",
+        f"comparator = {comparator}",
+        f"cycles_per_run = {n_run}",
+        f"cycles_scaled_to = {n}",
+        f"runs_per_configuration = {repeats}",
+        f"ngspice_processes_at_once = {processes}",
+    ]
+    for stat in ("min", "median", "max"):
+        lines.append(f"base_tran_s_per_conversion_{stat} = {cost['base'][stat]:.2f}")
+    lines.append(f"base_timepoints_per_cycle_median = {timepoints['base']:.2f}")
+    for kind in n_idle:
+        fig = cost[kind]
+        lines.append(f"{kind}_n_idle = {n_idle[kind]}")
+        for stat in ("min", "median", "max"):
+            lines.append(f"{kind}_tran_s_per_conversion_{stat} = {fig[stat]:.2f}")
+        for stat in ("min", "median"):
+            lines.append(f"{kind}_s_added_per_conversion_{stat} = {fig['added_' + stat]:.2f}")
+        for stat in ("min", "median"):
+            lines.append(f"{kind}_s_per_device_per_conversion_{stat} = {fig['per_device_' + stat]:.3f}")
+        lines.append(f"{kind}_timepoints_per_cycle_median = {timepoints[kind]:.2f}")
+    return "\n".join(lines)
+
+
+def measure_device_cost(make_text, build_dir, n_cycles, edges=4, delay_s=COSIM_DELAY_S,
+                        repeats=COST_REPEATS, processes=COST_PROCESSES):
+    """Time the deck bare and with each kind's idle devices, each `repeats` times.
+
+    make_text(idle_kind, n_idle) gives a deck's text. The runs go round the
+    configurations in turn, so that a slow spell of the machine falls on every
+    kind alike. Returns (device_cost(), {configuration: median timepoints a cycle}).
+    """
+    tstop_s = n_cycles / F_CS_HZ
+    jobs = []
+    texts = {name: make_text(kind, count) for name, kind, count in cost_configs()}
+    for repeat in range(1, repeats + 1):
+        for name, _, _ in cost_configs():
+            run_dir = build_dir / f"{name}-{repeat}"
+            jobs.append((name, lambda d=run_dir, t=texts[name]:
+                         timed_run(d, t, tstop_s, n_cycles, edges, delay_s)))
+    figs = run_jobs(jobs, processes)
+    tran_s = {name: [f["tran_wall_s"] for f in runs] for name, runs in figs.items()}
+    timepoints = {name: statistics.median(f["timepoints"] for f in runs) / n_cycles
+                  for name, runs in figs.items()}
+    n_idle = {kind: count for _, kind, count in cost_configs() if kind}
+    return device_cost(tran_s, n_idle, n_cycles, N_TOT, repeats), timepoints
+
+
 def git_commit(sources=()):
     """`git describe --always --dirty`, naming the files of this bench and of sources
     that are not committed as they ran (untracked or changed); or a note saying why
@@ -583,11 +765,16 @@ def main(argv=None):
                     help="largest internal step, us (default: ngspice's, the print step)")
     ap.add_argument("--cycles", type=int, default=N_TOT,
                     help="cycles to run (the benchmark is %d; fewer only to try the deck)" % N_TOT)
-    ap.add_argument("--comparator", choices=COMPARATORS, default="standin",
-                    help="what decides: the stand-in's comparator, the real one's schematic, "
-                         "or none (an ideal sign of v_X)")
+    ap.add_argument("--comparator", choices=COMPARATORS, default=None,
+                    help="what decides: the stand-in's comparator (the default), the real one's "
+                         "schematic, or none (an ideal sign of v_X, the default of --device-cost)")
+    ap.add_argument("--device-cost", action="store_true",
+                    help="time the deck bare and with N_IDLE idle devices of each kind, "
+                         f"{COST_REPEATS} runs each, {COST_PROCESSES} at once")
     ap.add_argument("--tag", default="", help="sub-folder of build/bench-speed for this attempt")
     args = ap.parse_args(argv)
+    if args.comparator is None:
+        args.comparator = "none" if args.device_cost else "standin"
     if not os.environ.get("PDK_ROOT"):
         print("error: PDK_ROOT is not set", file=sys.stderr)
         return 2
@@ -602,12 +789,26 @@ def main(argv=None):
         print(f"bench-speed: comparator {args.comparator}, {args.cycles} cycles, in {build_dir}",
               file=sys.stderr, flush=True)
         comparator_text = comparator_deck(COMPARATOR_PY) if args.comparator == "real" else ""
-        text, counts = render_deck(deck_params(phases_so, args.save, args.options,
-                                               args.tstep_us * 1e-6, args.cycles,
-                                               args.sets, args.t_edge_ns * 1e-9,
-                                               args.cosim_delay_ns * 1e-9, args.merge_fingers,
-                                               None if args.tmax_us is None else args.tmax_us * 1e-6,
-                                               args.comparator, comparator_text))
+
+        def make_params(idle_kind=None, n_idle=0):
+            return deck_params(phases_so, args.save, args.options, args.tstep_us * 1e-6,
+                               args.cycles, args.sets, args.t_edge_ns * 1e-9,
+                               args.cosim_delay_ns * 1e-9, args.merge_fingers,
+                               None if args.tmax_us is None else args.tmax_us * 1e-6,
+                               args.comparator, comparator_text, idle_kind, n_idle)
+
+        # The cost of an idle device: only the transients are timed, so one process a run.
+        if args.device_cost:
+            if args.cycles != N_TOT:
+                print(f"bench-speed: runs of {args.cycles} cycles, scaled linearly to {N_TOT}",
+                      file=sys.stderr, flush=True)
+            cost, timepoints = measure_device_cost(
+                lambda kind, count: render_deck(make_params(kind, count))[0],
+                build_dir / "device-cost", args.cycles, args.edges, args.cosim_delay_ns * 1e-9)
+            n_idle = {kind: count for _, kind, count in cost_configs() if kind}
+            print(cost_report(cost, n_idle, timepoints, commit, args.comparator, args.cycles))
+            return 0
+        text, counts = render_deck(make_params())
         (build_dir / ".spiceinit").write_text(SPICEINIT)
         (build_dir / "rss.sh").write_text(RSS_SCRIPT)
         deck = build_dir / "standin.sp"

@@ -7,6 +7,7 @@ bench-speed: a stand-in of the sensor front end's size, one {{ n_tot }}-cycle co
 * {{ counts.lvt }} pfet_01v8_lvt, {{ counts.nfet }} nfet_01v8), {{ counts.pnp }} pnp_05v5_W3p40L3p40, {{ counts.mim }} cap_mim_m3_1 units
 * (C_X {{ n_cx }}, C_PTAT {{ n_cptat }}, C_vBE {{ n_cvbe }}, dummies {{ n_cdummy }}, and the comparator's),
 * {{ counts.wire }} wiring capacitors.
+* Idle devices: {% if n_idle %}{{ n_idle }} {{ idle_kind }}, every terminal on one supply, one instance each{% else %}none{% endif %}.
 * Rendered by blocks/sensor/benches/speed/run.py; units: V, s, um, F.
 
 .lib {{ model_lib }} {{ corner }}
@@ -125,6 +126,27 @@ XCMP VDD VSS VX E1 PG AZ AZB LAT CMP comparator
 * (timestep too small). The adc bridge reads CMP at VDD/2, so the decision is still the exact sign.
 BCMP CMP VSS V = {{ vdd_v / 2 }} * (1 + tanh((V(VX) - V(E1)) / {{ sign_width_v }}))
 {% endif %}
+{% if n_idle -%}
+* ---- idle devices, as the extracted netlist has dummies: one line each ----
+{% if idle_kind == 'cap_mim_m3_1' -%}
+* Both plates on VSS, because a dummy unit of the array is wired so (as XCD above).
+{% endif -%}
+{% for k in range(n_idle) -%}
+{% if idle_kind == 'pfet_01v8' -%}
+XIDLE{{ k }} VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W={{ idle_mos_w_um }} L={{ idle_mos_l_um }}
+{% elif idle_kind == 'pfet_01v8_lvt' -%}
+XIDLE{{ k }} VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W={{ idle_lvt_w_um }} L={{ idle_lvt_l_um }}
+{% elif idle_kind == 'nfet_01v8' -%}
+XIDLE{{ k }} VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W={{ idle_mos_w_um }} L={{ idle_mos_l_um }}
+{% elif idle_kind == 'nfet_g5v0d10v5' -%}
+XIDLE{{ k }} VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={{ sw_w_um }} L={{ sw_l_um }}
+{% elif idle_kind == 'pnp_05v5_W3p40L3p40' -%}
+XIDLE{{ k }} VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+{% elif idle_kind == 'cap_mim_m3_1' -%}
+XIDLE{{ k }} VSS VSS mim
+{% endif -%}
+{% endfor %}
+{% endif -%}
 * ---- wiring capacitance: lumped per net, shields, plate-B coupling into VX ----
 CW1 VX VSS 40f
 CW2 VX E1 60f

@@ -362,6 +362,76 @@ What each cut did:
 61.0 s with the model load (median), 36.0 s above the ceiling. With xtrtol 2 as well it takes
 51.3 s, still 26.3 s over, and its accuracy rests on this sizing alone.**
 
+## The cost of an idle device
+
+The extracted front end will have dummies, and every dummy is a device of its own that ngspice
+evaluates at every Newton iteration. `make bench-speed-devices` measures what one idle device
+of each kind adds to a conversion. It runs the stand-in with `--comparator none` bare and then
+with N idle devices of one kind, written as the extracted netlist has dummies (one instance line
+each, every terminal on one supply). The idle devices are these:
+
+| kind | N | terminals | size |
+|---|---|---|---|
+| pfet_01v8 | 20 | all on VDD | W 1 um, L 8 um (the sensing core's mirror unit) |
+| pfet_01v8_lvt | 20 | all on VDD | W 1 um, L 0.5 um |
+| nfet_01v8 | 20 | all on VSS | W 1 um, L 8 um |
+| nfet_g5v0d10v5 | 20 | all on VSS | W 2 um, L 0.5 um (the stand-in's switch) |
+| pnp_05v5_W3p40L3p40 | 20 | C, B and E on VSS | |
+| cap_mim_m3_1 | 200 | both plates on VSS, as a dummy unit of an array is wired | 6.92 um square |
+
+The 200 MIM units are an estimate of the dummies the capacitor array will add, because the array
+is not drawn yet. Only the transient is timed (ngspice's elapsed time across `tran`, as in run 2
+of the bench), so each run is one ngspice process. Each of the seven decks runs three times, the
+runs go round the decks in turn, and at most three ngspice processes run at once. The cost of a
+device is the difference from the bare deck divided by N, taken once from the least runs and once
+from the medians. With `--cycles` below 1000 the bench scales every run linearly to 1000 cycles
+and says so, but the run below is of 1000 cycles.
+
+The figures come from `make bench-speed-devices` (that is, `python3
+blocks/sensor/benches/speed/run.py --device-cost`) at commit 24a62f5, with no file uncommitted (it
+printed `commit = 24a62f5`). The whole run took 383 s of wall time. Every run passed the phase
+and share checks. Seconds are for one 1000-cycle conversion:
+
+| deck | tran s: least, median, greatest | added by the N: least, median | a device: least, median |
+|---|---|---|---|
+| bare | 39.83, 40.20, 42.75 | | |
+| 20 pfet_01v8 | 55.25, 56.27, 56.75 | 15.41, 16.08 | 0.771, 0.804 |
+| 20 pfet_01v8_lvt | 56.43, 56.85, 57.02 | 16.60, 16.65 | 0.830, 0.832 |
+| 20 nfet_01v8 | 53.73, 54.16, 54.18 | 13.90, 13.96 | 0.695, 0.698 |
+| 20 nfet_g5v0d10v5 | 54.30, 54.63, 54.67 | 14.46, 14.43 | 0.723, 0.721 |
+| 20 pnp_05v5_W3p40L3p40 | 44.11, 44.23, 44.33 | 4.27, 4.03 | 0.214, 0.201 |
+| 200 cap_mim_m3_1 | 44.09, 44.38, 45.89 | 4.25, 4.18 | 0.021, 0.021 |
+
+The three runs of the bare deck spread by 2.9 s (7 %), and those of every other deck by 1.8 s or
+less. A spread of 2.9 s is 0.15 s a device for N = 20, so the MOSFET kinds cannot be told apart
+from one another with confidence. The least and the median give the same cost within 0.04 s a
+device. The one-minute load average was 0.05 before the run and 2.77 at its end, about this
+bench's own three processes.
+
+Every one of the 21 runs took 140,240 accepted and 25,332 rejected timepoints and 507,512 or
+507,513 Newton iterations, and ended at the same v_X (1.9775 mV, 705/295 shares). Idle devices
+therefore change the work of each iteration only, not the time steps. An idle MOSFET costs about
+1.4 to 1.6 us an iteration, a pnp 0.4 us and a MIM unit 0.04 us.
+
+**An idle MOSFET adds 0.70 to 0.83 s to a conversion, an idle pnp 0.20 s and an idle MIM unit
+0.02 s. 20 idle MOSFETs add 13.9 to 16.7 s, more than half the 25 s ceiling, and 200 dummy MIM
+units add 4.2 s.**
+
+Note the following:
+- The 200 MIM units with both plates on VSS add about 10 % to the bare deck, as much as 20 pnp,
+  although they hold no charge. Each unit is the kit's subcircuit with a capacitor of its own,
+  which ngspice evaluates like any other element.
+- The figures are well under the earlier scratch runs, which found that 20 idle pfet_01v8 added
+  3.6 s per 100 cycles (1.8 s a device a conversion) and 12 idle pnp_05v5 added 1.3 s per 100
+  cycles (1.1 s a device). Here a pfet_01v8 costs 0.77 to 0.80 s (less than half) and a pnp
+  0.20 to 0.21 s (about a fifth). The deck, comparator, sizes and timepoints of the scratch runs
+  were not recorded, so the difference is not explained. The stand-in's own comparator takes
+  1.3 times the timepoints of `none` (see "Conversions by comparator"), which alone would not
+  account for it.
+- Neither the real comparator nor the stand-in's was timed with idle devices. Since the cost
+  is per iteration, it is expected to grow with the iterations a deck needs (reltol 5e-4 takes 1.2 to 1.3
+  times the timepoints of the defaults).
+
 ## What it means for the plan
 
 Architecture 7 counts about 230 conversions in one CI run:

@@ -49,6 +49,11 @@ drawing (commit 794e9fe, 47 devices) and what it costs in matching.
 | N1, N2 | 2 | 2 | |
 | total | 47 | 24 | |
 
+At the cost of an idle device measured by `make bench-speed-devices` (commit 24a62f5, "bench-speed:
+how long one conversion takes", section "The cost of an idle device"), the 12 pnp dummies
+removed were worth about 2.5 s a conversion and the 11 MOSFETs removed about 8 to 9 s. The
+devices removed were not all idle, so this is an estimate.
+
 What an error costs the readout comes from `python3 blocks/sensor/benches/studies/core_matching.py`
 (commit 4687e41). It takes the readout model fitted on the tt vBE table and applies the error to
 the circuit only, trimming at 27 C as the sensor will:

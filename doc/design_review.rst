@@ -1,85 +1,520 @@
-Second review of the plan: cases that held
-==========================================
+Review table of sharebal
+========================
 
-A second review of the plan (architecture and specification, read side by
-side; nothing simulated) filed four cases. Each was checked here with the
-shortest simulation or calculation that bears on it; the studies, their
-decks and their commands are in ``blocks/sensor/benches/studies/``
-(``offset.md``, ``injection.md``, ``reset.md``), run on the tree at commit
-69e5c96. None of the four parts (comparator, switches, logic, ports) is
-built yet, so each case's rule is written into the description of its part
-in ``signoff/pending`` (a ``brief:`` row) and is to be built and gated with
-that part. All four held for the plan.
+This page is the project's one review table. It has a row for every finding of
+the plan's design review (R-1 to R-18, in two rounds) and for each of the four
+cases of the second review of the plan (S-1 to S-4, as the plan tags them).
+Each row gives the finding, its failing case in brief, its severity, the fix or
+the reason for none, and what in this project covers it. You can find each failing
+case in full in the plan's design review, and the four cases of the second
+review are described in full below the tables.
 
-1. Offset and a dead autozero
------------------------------
+The last column names a make target, a test under ``tests/``, or a row or
+fault of ``signoff/sensor.toml``, which ``signoff run signoff/sensor.toml``
+judges on the extracted netlists. A finding marked open names the later work
+item that will cover it and its row in ``signoff/pending``. A finding marked
+not met names a budget row of ``signoff/pending`` that fails now. Figures in the
+rows are quoted from the guides named beside them, where their commits and
+commands are given.
+
+The first round of the design review gives no severity for each finding. Its
+reviewers reported at most five serious faults each and gathered the lesser
+ones in R-10, so R-1 to R-9 are listed as serious here. The second round marks
+R-13 to R-16 serious and R-17 lesser. R-11, R-12 and R-18 came from
+measurements and carry no severity, and neither do the cases of the second
+review. R-10 and R-17 each hold four lesser findings, which have a row each.
+
+Design review of the plan, first round
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 22 8 22 26
+
+   * - Finding
+     - In brief
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R-1
+     - The error budget of recursion_match did not close.
+     - A charge q left on VX each cycle moves N_PTAT by 1000 q / 86 fC, so the
+       plan's 0.2 fC injection allowance was 2.3 counts, and the budget summed
+       to 4.4 counts against 3.
+     - serious
+     - The budget was re-derived per cycle (one count is 0.086 fC a cycle),
+       with lines for the capacitor ratio and the kickback, and each line is
+       measured by its own bench. The half-size dummies on the VX side were
+       corrected by S-2.
+     - The comparator's lines are met on the extracted netlists by the rows
+       comparator_offset, comparator_offset_mc, comparator_kickback and
+       comparator_leak, and by ``make check-offset`` on the schematic. Open:
+       the injection line (``brief:cell/switches``,
+       ``brief:bench/injection``) and the ratio line, capacitor-array item
+       (sensor_caps, ``signoff/primitives.toml`` cap_ratio). The settling and
+       plate-A lines have no row in ``signoff/pending`` yet.
+   * - R-2
+     - Conversion time and CI time were over budget.
+     - The plan's 30-device probe took 19 s against a 15 s budget, and about
+       230 conversions in one CI run would take 60 to 78 minutes on 2 cores.
+     - serious
+     - The comparator has the specification's two stages, only the nets the
+       figures read are saved, the conversion budget is first measured on a
+       stand-in, and CI prints the minutes of each stage and its core count.
+       The ceiling is now 25 s a conversion (R-15).
+     - Not met (``brief:budget/conversion_seconds``). ``make bench-speed``
+       with the comparator's schematic takes 80.5 s a conversion at reltol
+       5e-4 and 61.0 s with merged mirror fingers ("bench-speed: how long one
+       conversion takes"). The Makefile prints each stage's minutes and
+       ``.ci/run`` the core count. The real block's time is open, conversion
+       item (``brief:bench/conversion``).
+   * - R-3
+     - The front end could not run on a boosted gate rail.
+     - booster_match compares the sensor on the pump with an ideal 2 VDD
+       rail, but the switches were driven by local 1.8 V thin-oxide drivers,
+       and a thin-oxide inverter on 3.6 V neither turns off nor survives.
+     - serious
+     - The thick-oxide switch gates (RST, PRE, SHP, SHB) are ports of the
+       block, and the booster configuration holds gate_shifters and
+       gate_pump.
+     - Open: conversion item for the ports (``brief:cell/sensor_frontend``)
+       and gate booster item (``brief:cell/gate_shifters``,
+       ``brief:bench/boosted``). S-3 adds ports for the inverted phases.
+   * - R-4
+     - The before-extraction gate broke the rules of the open items.
+     - CI was to ignore ``signoff sim --schematic`` until every binding row
+       passed, so a schematic row met early could regress with CI green.
+     - serious
+     - ``make before-extraction`` runs only the binding conditions, and a
+       tested script judges signoff's statuses against ``signoff/pending``.
+     - Open: transfer item. The Makefile has no before-extraction target yet,
+       and ``signoff/pending`` lists the four ``brief:schematic`` rows.
+   * - R-5
+     - The centroid fault could not be caught as planned.
+     - Moving one unit of an n-unit group by one pitch moves its centroid by
+       1/n of a pitch, which is at most the 0.5 limit, and the generator
+       refuses a patched pattern.
+     - serious
+     - One rule (half a pitch plus one grid step, per axis) serves the
+       generator and the check. The fault moves a single-unit group's
+       placement, and the check prints "centroid off by" only on a failure.
+     - The rule is ``sharebal.primitives.pattern``, used by the BJT-array and
+       mirror generators. ``tests/test_pattern.py`` and
+       ``tests/test_mirror.py`` pass it at exactly half a pitch plus a grid
+       step and fail it just past. Open: the centroid check and its fault,
+       primitives' sweep item (``brief:check/centroid``,
+       ``brief:fault/centroid_unit_moved``).
+   * - R-6
+     - Deleting the guard ring would not fail the ring check.
+     - Every pnp_05v5 cell has its own closed p-tap collector ring on VSS, so
+       with the array's ring deleted every pnp is still enclosed.
+     - serious
+     - The guard ring is one closed VSS loop outside the device cells whose
+       hole holds every pnp and dummy, and device rings do not count.
+     - ``make check-rings`` (part of ``make test``) runs the ring check on the
+       built ptat_core. ``tests/test_rings.py`` draws each failing case,
+       device rings only among them, and passes ptat_core. The fault
+       guard_ring_deleted is caught ("ptat_core: the sensing core", section
+       "Figures"). Open: n-well guard rings, none of which is drawn yet
+       (``brief:check/rings_nwell``).
+   * - R-7
+     - The area budget left out the dummies and the autozero capacitors.
+     - 205 units in a 15 x 14 core with a dummy ring at 8.5 um pitch take
+       about 19,650 um2, and about 28,000 um2 with the rest, against the
+       30,000 um2 row.
+     - serious
+     - C_X's units share one bottom plate at the 0.84 um capm spacing and
+       serve as the other capacitors' dummies (12,650 um2). The autozero
+       capacitors are budgeted, and a floorplan figure is drawn from the
+       capacitor-array item on.
+     - Open: capacitor-array item (sensor_caps, ``signoff/primitives.toml``
+       cap_ratio). The area row waits for sensor_frontend
+       (``sensor:spec:area``). So far ptat_core takes 1,730 um2 and the
+       comparator 790 um2.
+   * - R-8
+     - The booster needs about 100 pF, and nothing budgeted it.
+     - At 1 uA and 100 kHz each half period moves 5 pC, so 50 mV of ripple
+       needs about 100 pF, over 1,000 units of 0.1 pF.
+     - serious
+     - The booster uses a large unit (about 25 um, 1.27 pF) of the cap_array
+       primitive, its runs are in the CI budget, and its area is not bound.
+     - Open: gate booster item (``brief:cell/gate_pump``,
+       ``brief:bench/pump``, ``brief:config/booster``).
+   * - R-9
+     - Work items were far larger than three hours.
+     - One item held three RTL modules, the d_cosim build, the conversion
+       bench, the whole front-end layout and four binding rows, and one whole
+       signoff run takes 35 to 55 minutes.
+     - serious
+     - Eleven items of about three hours, each ending in one quick named
+       check. The whole ``signoff run`` is CI's.
+     - No test, because this is a rule of work. The quick checks so far are
+       ``make check-rings``, ``make check-offset`` and ``make check-devices``,
+       and ``make test`` runs ``signoff run`` on every configuration.
+   * - R-10 (E1)
+     - R and E1 were one net under two labels.
+     - Probing the dropped name voids a run.
+     - lesser
+     - The node is E1 only.
+     - Done. The ports of ptat_core and the comparator in
+       ``signoff/sensor.toml`` name E1 and no R.
+       ``tests/test_comparator_layout.py`` holds one label for each port of
+       the comparator. No test of ptat_core looks for a second label.
+   * - R-10 (fault builds)
+     - Every patch fault needs a build entry.
+     - signoff builds nothing, so a fault without one is judged on the stale
+       GDS.
+     - lesser
+     - A build entry for each patch fault.
+     - Done for the three faults of ``signoff/sensor.toml``
+       (q2_emitter_open, guard_ring_deleted, autozero_disabled). Open:
+       cvbe_doubled (conversion item) and centroid_unit_moved (primitives'
+       sweep item).
+   * - R-10 (CI exit)
+     - CI must fail on SIGNOFF ERROR and on a missing configuration.
+     - A CI that fails only on SIGNOFF FAIL lets a run that ends in SIGNOFF
+       ERROR (exit 2), or a missing configuration, through.
+     - lesser
+     - CI fails on any non-zero exit of signoff and on a missing
+       configuration.
+     - Done. The Makefile's target signoff-all, part of ``make test``, stops
+       on any non-zero exit of ``signoff run`` and on a missing configuration
+       of its list.
+   * - R-10 (wide range)
+     - The wide-range stretch rows will miss without the booster.
+     - At ss and -40 C a 1.8 V-gated switch passing E2 is 2.9 to 3.8 MOhm, a
+       time constant of 1.2 to 1.6 us against a 3.75 us precharge.
+     - lesser
+     - None in the circuit. The rows are run and printed, and the booster is
+       their remedy.
+     - Open: transfer item (``brief:spec/sensitivity_wide``,
+       ``brief:spec/trimmed_error_wide``).
+
+Design review of the plan, second round
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 22 8 22 26
+
+   * - Finding
+     - In brief
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R-11
+     - The conversion cannot meet its budget with a continuous comparator.
+     - 100-cycle runs of the stand-in at tt, 27 C took 9.4 s with its
+       continuous two-stage comparator and 4.3 s with a smooth ideal one.
+     - measured, none stated
+     - The second stage is a latch that moves once a cycle, and the
+       tolerances are chosen by a convergence run on the real block.
+     - The comparator's latch switch H passes the decision to CMP once a
+       cycle, and the row comparator_delay holds its delay within the tick
+       before the decision edge. A convergence run on the stand-in with the
+       comparator's schematic chose reltol 5e-4 ("bench-speed: how long one
+       conversion takes", section "Convergence with the real comparator").
+       Open: the convergence run on the real block, conversion item.
+   * - R-12
+     - Inverting (6) takes the whole trimmed-error row.
+     - With the 200:4:1 set, (6) and (2) differ by up to 4.3 counts, and
+       inverting (6) gives 1.92 C of error over 0 to 60 C with an ideal
+       circuit.
+     - measured, none stated
+     - The readout inverts (2).
+     - ``make study`` (``tests/test_capacitor_sets.py``) gives the 1.92 C
+       ("Capacitor sets: recursion (2) against approximation (6)", section
+       "Our set's readout with the ideal model"). Open: the readout,
+       transfer item (``brief:bench/transfer``), because ``sharebal.sizing``
+       still inverts (6).
+   * - R-13
+     - The latch decided one cycle late.
+     - A latch evaluated at the SH fall, which was also CS_d, held the
+       previous decision, so c1(i+1) = sign v_X(i-1), which moves N by up to
+       4 counts over the range.
+     - serious
+     - LAT rises with SH's fall and falls with PRE's rise, CS_d moves to tick
+       0, and the conversion bench checks each cycle's c1 against the sign of
+       v_X at the end of the previous share.
+     - The comparator's LAT is high from tick 7 to tick 1, and bench-speed's
+       phases decide at tick 0 (``tests/test_bench_speed.py`` checks AZB, LAT
+       and the decision tick on the grid). Open: the check of c1 against
+       v_X, conversion item (``brief:bench/conversion``), whose row does not
+       name that check yet.
+   * - R-14
+     - Recursion (2) locks, so the readout's share is not 0.5 C.
+     - At tt the count stays 750 from 0.29 to 3.47 C against a median step of
+       0.69 C, and one count low at 0 C gives 2.03 C of trimmed error.
+     - serious
+     - A trimmed-error budget from the window map at tt, ss and ff, computed
+       by the sizing code. No dither, because it moves N from (2) by up to
+       4.6 counts near 0 C.
+     - Open: transfer item (``brief:bench/transfer``). ``sharebal.sizing``
+       has no window map yet.
+   * - R-15
+     - CI cannot finish in 60 minutes at the measured conversion cost.
+     - About 72 s a conversion with the load makes 228 conversions take about
+       150 minutes on 2 cores, past the 120 minutes in which a submission
+       must land.
+     - serious
+     - The ceiling is 25 s a conversion, and the transfer item starts only
+       after a conversion of the real front end meets it or the plan has
+       changed.
+     - Not met (``brief:budget/conversion_seconds``). ``make bench-speed``
+       gives 80.5 s a conversion with the comparator's schematic and 61.0 s
+       with merged mirror fingers, and 44.8 s with an ideal comparator.
+   * - R-16
+     - Two d_cosim instances of one Verilated library share state.
+     - The library is loaded once, so the second front end of booster_match
+       never sees RST or PRE and its count is meaningless.
+     - serious
+     - One d_cosim instance holding both logics, or two ngspice runs, with a
+       test of both phase dumps.
+     - Open: gate booster item (``brief:bench/boosted``), whose row does not
+       name this yet.
+   * - R-17 (leak)
+     - The comparator's input, reset to E1 at each autozero, leaks v_X.
+     - 20 fF costs about 0.2 count on average and 1 count at worst.
+     - lesser
+     - The input capacitance is bounded to 20 fF by a budget line and
+       measured at conversion-like v_X.
+     - The row comparator_leak, met with 4.69 to 4.90 fF on the extracted
+       netlists, with v_X at +-1 and +-2 mV ("comparator: the sensor's
+       autozeroed comparator", section "Charge on VX").
+   * - R-17 (reset)
+     - ``reset`` drops an earlier ``option temp``.
+     - A diode at 1 uA read 0.5360 V at 27 C after ``option temp=60`` and
+       ``reset``.
+     - lesser
+     - The transfer bench sets the temperature after each ``reset``.
+     - Open: transfer item (``brief:bench/transfer``).
+   * - R-17 (CLKB)
+     - CLKB must be CLK inverted and 1 ns late.
+     - A delayed copy of CLK would rise 1 ns after each CLK rise and count a
+       replayed edge again.
+     - lesser
+     - CLKB is CLK inverted and 1 ns late.
+     - bench-speed's phases use it ("bench-speed: how long one conversion
+       takes", section "A fault found on the way: d_cosim took clock edges
+       twice"), and its phase check fails on a clock edge taken twice
+       (``tests/test_bench_speed.py``). Open: the conversion bench's logic,
+       conversion item (``brief:bench/conversion``).
+   * - R-17 (citations)
+     - R-11 and R-12 were cited before they were written down.
+     - The plan cited R-11 and R-12 while the design review did not hold
+       them.
+     - lesser
+     - Both are written down in the plan's design review.
+     - No test, because the finding concerns the plan's text.
+   * - R-18
+     - Every extracted device costs conversion time, and ptat_core alone had
+       47.
+     - 20 idle pfet_01v8 added about 1.8 s a conversion each and 12 idle
+       pnp_05v5 about 1.1 s each, so an 80-device front end would take over
+       100 s a conversion.
+     - measured, none stated
+     - A device budget of 50 for the extracted front end (ptat_core 24,
+       sharing network 12, comparator 14), with each cut that costs matching
+       worked out beside it.
+     - ``make check-devices`` (part of ``make test``,
+       ``tests/test_devices.py``) counts each built cell's extracted devices
+       after ``signoff run``. ptat_core is at 24 ("ptat_core: the sensing
+       core", section "Device count") and the comparator at 14. ``make
+       bench-speed-devices`` measures an idle MOSFET at 0.70 to 0.83 s a
+       conversion and a pnp at 0.20 s ("bench-speed: how long one conversion
+       takes", section "The cost of an idle device"). Open: the sharing
+       network (capacitor-array item) and sensor_frontend (conversion
+       item).
+       CI within 60 minutes is not met (``brief:budget/conversion_seconds``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 22 8 22 26
+
+   * - Case
+     - In brief
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S-1
+     - Offset and a dead autozero.
+     - The gating rows run at process corners without random offset, so a
+       comparator whose autozero does nothing passes them, while 5 mV of
+       offset moves N_PTAT by 18 to 20 counts.
+     - none stated
+     - The offset bench plants threshold shifts of at least +-10 mV in each
+       stage's input devices at every corner, requires the residual offset
+       within 0.1 mV, and gates.
+     - The rows comparator_offset and comparator_offset_mc, ``make
+       check-offset`` (``tests/test_comparator_planted.py``) and the fault
+       autozero_disabled, which must fail comparator_offset.
+   * - S-2
+     - VX-side dummies cannot cancel the charge left on VX.
+     - The plan's VX-side dummy leaves +0.77 to +0.89 fC a cycle, about 9 to
+       10 counts, no better than no dummy.
+     - none stated
+     - The dummies and the precharge-switch sizes are chosen by an injection
+       bench over a whole cycle with the real precharge switches.
+     - Open: capacitor-array item (sensor_caps, ``signoff/primitives.toml``
+       cap_ratio), with ``brief:cell/switches`` and
+       ``brief:bench/injection``.
+   * - S-3
+     - The dummies' inverted phases have no port.
+     - The phases made inside the block from VDD cannot swing to the
+       booster's 3.6 V rail, and booster_match compares two front ends with
+       the same fault.
+     - none stated
+     - Ports for the inverted phases, driven by the shifters' complementary
+       outputs on the booster, and n_error judged on sensor_boosted too.
+     - Open: conversion item (``brief:cell/sensor_frontend``) and gate
+       booster item (``brief:cell/gate_shifters``, ``brief:bench/boosted``).
+   * - S-4
+     - RST has no defined length.
+     - The plan gives RST no length, and every simulated conversion starts
+       from an operating point with v_X at 0.
+     - none stated
+     - RST lasts whole cycles, enough to bring v_X from -vBE below 1 mV at
+       ss, 0 C, and one conversion run starts with C_X charged to -vBE.
+     - Open: conversion item (``brief:bench/conversion``).
+
+Later work items
+----------------
+
+The open rows name these items of the plan's order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Item
+     - What it builds
+     - Its rows in signoff/pending
+   * - capacitor-array item
+     - the capacitor array primitive (sensor_caps), the switches and the
+       sharing network, the floorplan, the injection and ratio benches
+     - ``brief:cell/cap_array``, ``brief:cell/switches``,
+       ``brief:bench/injection``, ``brief:bench/cap_ratio``
+   * - conversion item
+     - the logic through d_cosim, the conversion bench, sensor_frontend laid
+       out whole, the fault cvbe_doubled
+     - ``brief:bench/conversion``, ``brief:cell/sensor_frontend``,
+       ``brief:fault/cvbe_doubled``, ``brief:spec/area_stretch``, and the
+       rows supply_current, recursion_match and area
+   * - transfer item
+     - the transfer bench, the trim, the before-extraction check, the Monte
+       Carlo and wide-range stretch rows
+     - ``brief:bench/transfer``, the four ``brief:schematic`` rows,
+       ``brief:spec/trimmed_error_mc``, ``brief:spec/sensitivity_wide``,
+       ``brief:spec/trimmed_error_wide``, and the rows sensitivity and
+       trimmed_error
+   * - primitives' sweep item
+     - every primitive at three sizes, the centroid check and its fault
+     - ``brief:cell/primitives_sweep``, ``brief:check/centroid``,
+       ``brief:fault/centroid_unit_moved``
+   * - gate booster item
+     - gate_pump, gate_shifters and sensor_boosted
+     - ``brief:cell/gate_pump``, ``brief:cell/gate_shifters``,
+       ``brief:cell/sensor_boosted``, ``brief:bench/boosted``,
+       ``brief:bench/pump``, ``brief:config/booster``
+
+The cases of the second review
+------------------------------
+
+A second review of the plan read the architecture and the specification side
+by side and simulated nothing. It filed four cases. Each case was checked here
+with the shortest simulation or calculation that bears on it, on the tree at
+commit 69e5c96. The studies, their decks and their commands are in
+``blocks/sensor/benches/studies/``, and each study has its own page ("Study:
+comparator offset against the count", "Study: charge left on VX per cycle by a
+share switch, and where its dummy goes" and "Study: how long RST must be").
+All four cases held for the plan.
+
+None of the four parts concerned (comparator, switches, logic, ports) was
+built when the cases were checked. Each case's rule was therefore written into
+its part's description in ``signoff/pending`` (a ``brief:`` row), to be built
+and gated with that part. The comparator has been built since.
+
+Case 1. Offset and a dead autozero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gating rows run on extracted netlists at process corners, where matched
 devices carry no random offset, so a comparator whose autozero does nothing
 still passes them. Recursion (2) over 1000 cycles at 27 C (vBE 0.619 V,
-\|dv\| 60.3 mV, 20 : 0.4 : 0.1 pF) gives N_PTAT 717 without offset, 699 with
-the threshold moved by +5 mV and 737 with -5 mV: about 18 to 20 counts
-against the 3 allowed (``offset.py``). The offset acts on vBE as well as on
-dv; the plan's budget line names dv alone, which leaves out about 9 % of the
-effect. Rule for the comparator item: the offset bench plants threshold
+\|dv\| 60.3 mV, 20 : 0.4 : 0.1 pF) gives an N_PTAT of 717 without offset, 699
+with the threshold moved by +5 mV and 737 with -5 mV. That is about 18 to 20
+counts against the 3 allowed. The offset acts on vBE as well as on dv. The
+plan's budget line named dv alone, which leaves out about 9 % of the effect.
+
+The rule for the comparator item is that the offset bench plants threshold
 shifts of at least +-10 mV in each comparator stage's input devices at every
-corner, requires the residual offset within 0.1 mV, and gates
-(``brief:bench/offset``).
+corner, requires the residual offset within 0.1 mV, and gates. It was the row
+``brief:bench/offset``, which left ``signoff/pending`` when the comparator was
+built.
 
-Built with the comparator. The offset bench finds the threshold with two
+The comparator meets the rule. The offset bench finds the threshold with two
 staircases of v_X, with v_X at 0 and at +-1 mV before each decision. The row
-comparator_offset of ``signoff/sensor.toml`` holds it within 100 uV at tt, ss
-and ff, 0, 27 and 60 C, on the extracted netlists, and comparator_offset_mc
-over 10 fixed-seed mismatch samples. Shifts cannot be planted on the
-extracted netlist, whose devices are renumbered, so ``make check-offset``
-plants -15 and +15 mV in M1, M2 and MAN on the schematic at every corner and
-fails above 100 uV. The fault autozero_disabled (SAZ's gate on VSS) fails
-comparator_offset in ``signoff run``. Figures: "comparator: the sensor's
-autozeroed comparator", section Results.
+comparator_offset of ``signoff/sensor.toml`` holds the residual offset within
+100 uV at tt, ss and ff and at 0, 27 and 60 C on the extracted netlists, and
+comparator_offset_mc does so over 10 fixed-seed mismatch samples. Shifts
+cannot be planted on the extracted netlist, whose devices are renumbered, so
+``make check-offset`` plants -15 and +15 mV in M1, M2 and MAN on the schematic
+at every corner and fails above 100 uV. The fault autozero_disabled (SAZ's gate
+on VSS) must fail comparator_offset in ``signoff run``. The figures are in
+"comparator: the sensor's autozeroed comparator", section "Results".
 
-2. VX-side dummies cannot cancel the charge left on VX
-------------------------------------------------------
+Case 2. VX-side dummies cannot cancel the charge left on VX
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Held, with a correction to the suggested fix. With a 1 um nfet_g5v0d10v5
-share switch (0.5 um dummies) and ideal precharge switches, the charge left
-on VX per cycle is +0.76 to +0.87 fC with no dummy and +0.77 to +0.89 fC with
-the plan's VX-side dummy (about 9 to 10 counts either way, tt/ss/ff): the
-VX-side dummy gives and takes back the same charge within a cycle. A
-plate-A dummy brings it to -0.04 to -0.06 fC, still over the 0.03 fC
-allowance; and with real precharge switches as wide as the share switch, the
-plate-A dummy over-compensates to about -0.9 fC (about -10 counts), because
-the precharge side's own turn-off charge already does much of the
-cancelling (the separate contributions of the three precharge switches were
-not run). Rule for the switches item: the dummy arrangement and the
-precharge-switch sizes are chosen by an injection bench over a whole cycle
-on a floating C_X, from before PRE until after sharing, with the real
-precharge switches, at every corner (``brief:cell/switches``,
-``brief:bench/injection``). The study ran with the share step of one sign
-only (E2 below E1 in the bench, where the front end's dv has the other sign).
+The case held, with a correction to the suggested fix. The study used a 1 um
+nfet_g5v0d10v5 share switch with 0.5 um dummies and ideal precharge switches.
+The charge left on VX per cycle is +0.76 to +0.87 fC with no dummy and +0.77 to
++0.89 fC with the plan's VX-side dummy, about 9 to 10 counts either way at tt,
+ss and ff. The VX-side dummy gives and takes back the same charge within a
+cycle. A dummy on plate A brings the charge to -0.04 to -0.06 fC, which is
+still over the 0.03 fC allowance. With real precharge switches as wide as the
+share switch, the plate-A dummy over-compensates to about -0.9 fC (about -10
+counts), because the turn-off charge of the precharge side already does much
+of the cancelling. The separate contributions of the three precharge switches
+were not run. The study ran with a share step of one sign only (E2 below E1 in
+the bench), while the front end's dv has the other sign.
 
-3. The dummies' inverted phases have no port
---------------------------------------------
+The rule for the switches item is that the dummy arrangement and the
+precharge-switch sizes are chosen by an injection bench over a whole cycle on
+a floating C_X, from before PRE until after sharing, with the real precharge
+switches, at every corner (``brief:cell/switches``, ``brief:bench/injection``).
 
-Held by reading: the plan's front end has ports RST, PRE, SHP, SHB, AZ and
-CMP only, so the dummies' inverted phases would have to be made inside the
-block from VDD, which cannot swing them to the booster's 3.6 V rail; and
-booster_match compares two front ends with the same fault. Nothing was
-simulated for this case. Rule for the front end and booster items: the
-front end gets ports for the inverted phases, driven by the shifters'
-complementary outputs on the booster and by 1.8 V logic in the sensor's
-rows, and n_error is also judged on sensor_boosted
-(``brief:cell/sensor_frontend``, ``brief:cell/gate_shifters``,
-``brief:bench/boosted``).
+Case 3. The dummies' inverted phases have no port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-4. RST has no defined length
-----------------------------
+The case held by reading, and nothing was simulated for it. The plan's front
+end has the ports RST, PRE, SHP, SHB, AZ and CMP only, so the dummies' inverted
+phases would have to be made inside the block from VDD, which cannot swing them
+to the booster's 3.6 V rail. booster_match would then compare two front ends
+with the same fault.
 
-Held: the plan gives RST no length, and every simulated conversion starts
-from an operating point with v_X at 0. The reviewer's figures assumed a
-0.9 MOhm switch; a 1 um nfet_g5v0d10v5 RST switch across 20 pF charged to
--0.65 V brings \|v_X\| below 1 mV in 2.9 us at ss, 0 C (time constant
-0.57 us; 3.5 us at ss, -40 C), so one whole 10 us cycle is enough at that
-size. Rule for the logic and conversion items: RST lasts whole cycles, at
-least enough to bring v_X from -vBE to below 1 mV at ss, 0 C with the switch
-as drawn, and one conversion bench starts with C_X charged to -vBE
+The rule for the front end and booster items is that the front end gets ports
+for the inverted phases. They are driven by the shifters' complementary
+outputs on the booster and by 1.8 V logic in the sensor's rows, and n_error is
+also judged on sensor_boosted (``brief:cell/sensor_frontend``,
+``brief:cell/gate_shifters``, ``brief:bench/boosted``).
+
+Case 4. RST has no defined length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The case held. The plan gives RST no length, and every simulated conversion
+starts from an operating point with v_X at 0. The reviewer's figures assumed a
+0.9 MOhm switch. A 1 um nfet_g5v0d10v5 RST switch across 20 pF charged to
+-0.65 V brings \|v_X\| below 1 mV in 2.9 us at ss, 0 C, with a time constant
+of 0.57 us. At ss, -40 C it takes 3.5 us. One whole 10 us cycle is therefore
+enough at that size.
+
+The rule for the logic and conversion items is that RST lasts whole cycles, at
+least long enough to bring v_X from -vBE to below 1 mV at ss, 0 C with the
+switch as drawn, and that one conversion bench starts with C_X charged to -vBE
 (``brief:bench/conversion``).

@@ -38,8 +38,8 @@ failure is on the list of open items, `signoff/pending`, which `make test` print
     blocks/sensor/       the sensor's cells (ptat_core, comparator), benches/
     signoff/             sensor.toml, the specification (*.limits.toml, equal to the locked copies), pending
     tests/               pytest; cases/ (own inputs), fixtures/ (files from elsewhere), faults/ (patches)
-    docs/                ptat_core.md, comparator.md (the cells), review.md (the project's review table), bench-speed.md, primitives/ (pictures)
-    doc/                 design_review.rst (the cases of the second review of the plan)
+    docs/                ptat_core.md, comparator.md (the cells), bench-speed.md, primitives/ (pictures)
+    doc/                 design_review.rst (the project's review table, one row for each finding of the plan's reviews)
 
 The specification is the limits files in `signoff/`; they are copies of the locked files and are
 never edited. GDS, waveforms and extraction output are never committed (`build/` is ignored).

@@ -1,9 +1,12 @@
 # sharebal: the two commands are `make` (the main job) and `make test` (as CI runs it).
 PYTHON ?= python3
 # Cases that `make build` turns into build/gds/*.gds and build/spice/*.spice.
-CASES := blocks/sensor/ptat_core.py blocks/sensor/comparator.py
+CASES := blocks/sensor/ptat_core.py blocks/sensor/comparator.py blocks/sensor/sensor_caps.py \
+	tests/cases/primitive_defaults.py
+# Cells with a device budget (sharebal.checks.devices), counted after `signoff run signoff/sensor.toml`.
+DEVICE_CELLS := ptat_core comparator
 # Every configuration of a landed part; a missing one fails the tests (design review R-10).
-CONFIGS := signoff/sensor.toml
+CONFIGS := signoff/sensor.toml signoff/primitives.toml
 # Time a stage: prints its minutes, keeps its exit status.
 TIMED = t0=$$(date +%s); $(1); rc=$$?; \
 	awk -v s=$$(( $$(date +%s) - t0 )) 'BEGIN { printf "stage $(2): %.1f min\n", s / 60 }'; exit $$rc
@@ -53,7 +56,7 @@ check-rings: build
 # budget; a missing netlist fails.
 .PHONY: check-devices
 check-devices:
-	$(PYTHON) -m sharebal.checks.devices $(foreach c,$(basename $(notdir $(CASES))),build/signoff/sensor/netlists/$(c).spice)
+	$(PYTHON) -m sharebal.checks.devices $(foreach c,$(DEVICE_CELLS),build/signoff/sensor/netlists/$(c).spice)
 
 # The comparator's residual offset with threshold shifts of 15 mV planted in each stage's input
 # devices, both signs, on the schematic (the extracted devices have no names to plant on).
@@ -79,7 +82,7 @@ study:
 	$(PYTHON) blocks/sensor/benches/studies/capacitor_sets.py
 
 # Pictures of each primitive's default for docs/primitives/ (generated files, committed).
-PICTURES := bjt_array mirror bias
+PICTURES := bjt_array cap_array mirror bias
 pictures:
 	@$(PYTHON) -m sharebal.build tests/cases/primitive_defaults.py
 	@for p in $(PICTURES); do $(PYTHON) -m sharebal.views.picture build/gds/$$p.gds docs/primitives/$$p.png || exit 1; done

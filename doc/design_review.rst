@@ -52,8 +52,8 @@ Design review of the plan, first round
        comparator_leak, and by ``make check-offset`` on the schematic. Open:
        the injection line (``brief:cell/switches``,
        ``brief:bench/injection``) and the ratio line, capacitor-array item
-       (sensor_caps, ``signoff/primitives.toml`` cap_ratio). The settling and
-       plate-A lines have no row in ``signoff/pending`` yet.
+       (sensor_caps, ``signoff/primitives.toml`` cap_ratio), and the settling and
+       plate-A lines (``brief:bench/settling``, ``brief:bench/plate_a``).
    * - R-2
      - Conversion time and CI time were over budget.
      - The plan's 30-device probe took 19 s against a 15 s budget, and about
@@ -241,8 +241,7 @@ Design review of the plan, second round
      - The comparator's LAT is high from tick 7 to tick 1, and bench-speed's
        phases decide at tick 0 (``tests/test_bench_speed.py`` checks AZB, LAT
        and the decision tick on the grid). Open: the check of c1 against
-       v_X, conversion item (``brief:bench/conversion``), whose row does not
-       name that check yet.
+       v_X, conversion item (``brief:bench/conversion``, which names it).
    * - R-14
      - Recursion (2) locks, so the readout's share is not 0.5 C.
      - At tt the count stays 750 from 0.29 to 3.47 C against a median step of
@@ -272,8 +271,7 @@ Design review of the plan, second round
      - serious
      - One d_cosim instance holding both logics, or two ngspice runs, with a
        test of both phase dumps.
-     - Open: gate booster item (``brief:bench/boosted``), whose row does not
-       name this yet.
+     - Open: gate booster item (``brief:bench/boosted``, which names it).
    * - R-17 (leak)
      - The comparator's input, reset to E1 at each autozero, leaks v_X.
      - 20 fF costs about 0.2 count on average and 1 count at worst.

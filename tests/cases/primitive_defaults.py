@@ -1,12 +1,10 @@
-"""Build case: each primitive at its default parameters (the pictures in docs/primitives/).
-
-    python -m sharebal.build tests/cases/primitive_defaults.py
-"""
+"""Build case: primitives at their defaults"""
 
 from sharebal.primitives.bjt_array import bjt_array
+from sharebal.primitives.cap_array import cap_array, cap_unit
 from sharebal.primitives.mirror import mirror
 from sharebal.primitives.reference import reference
 
 
 def blocks():
-    return [bjt_array(), mirror(), reference()]
+    return [bjt_array(), cap_array(), cap_unit(), mirror(), reference()]

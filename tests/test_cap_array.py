@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sharebal import tech
-from sharebal.primitives.cap_array import DEFAULT_ROWS, WIDE_GAP, cap_array
+from sharebal.primitives.cap_array import DEFAULT_ROWS, WIDE_GAP, _landing, cap_array, cap_unit
 from sharebal.primitives.pattern import require_centroid
 from gds_read import read_back
 
@@ -153,3 +153,19 @@ def test_bad_rename_refused(rename, says):
     print(f"rename {rename} refused")
     with pytest.raises(ValueError, match=says):
         cap_array(rename=rename)
+
+
+def test_cap_unit_is_one_unit_of_the_array():
+    print("cap_unit: one unit, ports A on met4 and B on met3")
+    unit = cap_unit()
+    assert list(unit.ports) == ["A", "B"]
+    assert unit.ports["A"][0] == tech.MET4 and unit.ports["B"][0] == tech.MET3
+    assert "X1 A B sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92" in unit.spice()
+    assert unit.ports["A"][1] == _landing(6.92, 6.92)
+
+
+@pytest.mark.parametrize("unit_um", [6.921, 1.9, (6.92, 31.0)])
+def test_cap_unit_refuses_bad_sizes(unit_um):
+    print(f"cap_unit {unit_um!r} refused")
+    with pytest.raises(ValueError, match="unit_um"):
+        cap_unit(unit_um)

@@ -21,8 +21,7 @@ install:
 build:
 	@$(call TIMED,$(PYTHON) -m sharebal.build $(CASES),build)
 
-signoff: build
-	@$(call TIMED,signoff run signoff/sensor.toml,signoff sensor)
+signoff: signoff-all
 
 test: install pytest build check-rings check-offset signoff-all check-devices pending
 
@@ -52,8 +51,8 @@ bench-speed-devices:
 check-rings: build
 	$(PYTHON) -m sharebal.checks.rings build/gds/ptat_core.gds
 
-# Every built cell's extracted devices (signoff's netlists of signoff/sensor.toml) against the plan's
-# budget; a missing netlist fails.
+# The extracted devices of each budgeted cell (signoff's netlists of signoff/sensor.toml) against the
+# plan's budget; a missing netlist fails.
 .PHONY: check-devices
 check-devices:
 	$(PYTHON) -m sharebal.checks.devices $(foreach c,$(DEVICE_CELLS),build/signoff/sensor/netlists/$(c).spice)

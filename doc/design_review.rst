@@ -51,9 +51,12 @@ Design review of the plan, first round
        comparator_offset, comparator_offset_mc, comparator_kickback and
        comparator_leak, and by ``make check-offset`` on the schematic. Open:
        the injection line (``brief:cell/switches``,
-       ``brief:bench/injection``) and the ratio line, capacitor-array item
-       (sensor_caps, ``signoff/primitives.toml`` cap_ratio), and the settling and
-       plate-A lines (``brief:bench/settling``, ``brief:bench/plate_a``).
+       ``brief:bench/injection``), and the settling and plate-A lines
+       (``brief:bench/settling``, ``brief:bench/plate_a``). The ratio line
+       is measured by the bench cap_ratio of ``signoff/primitives.toml`` on
+       sensor_caps: C_PTAT : 4 C_vBE is off by 0.05 to 0.07 % against 0.1 %
+       (docs/cap_array.md, "Ratio error"), while the row cap_ratio itself is
+       open (``primitives:spec:cap_ratio``).
    * - R-2
      - Conversion time and CI time were over budget.
      - The plan's 30-device probe took 19 s against a 15 s budget, and about
@@ -128,8 +131,11 @@ Design review of the plan, first round
        serve as the other capacitors' dummies (12,650 um2). The autozero
        capacitors are budgeted, and a floorplan figure is drawn from the
        capacitor-array item on.
-     - Open: capacitor-array item (sensor_caps, ``signoff/primitives.toml``
-       cap_ratio). The area row waits for sensor_frontend
+     - sensor_caps is drawn with C_X's units on one bottom plate round C_PTAT
+       and C_vBE. Its bounding box is 15,070 um2 against the 12,650 um2
+       estimate, because the wide gaps round C_PTAT and C_vBE and the port
+       bars take room (docs/cap_array.md, "Area"). The area row waits for
+       sensor_frontend
        (``sensor:spec:area``). So far ptat_core takes 1,730 um2 and the
        comparator 790 um2.
    * - R-8
@@ -359,9 +365,8 @@ Second review of the plan
      - none stated
      - The dummies and the precharge-switch sizes are chosen by an injection
        bench over a whole cycle with the real precharge switches.
-     - Open: capacitor-array item (sensor_caps, ``signoff/primitives.toml``
-       cap_ratio), with ``brief:cell/switches`` and
-       ``brief:bench/injection``.
+     - Open: capacitor-array item (``brief:cell/switches``,
+       ``brief:bench/injection``).
    * - S-3
      - The dummies' inverted phases have no port.
      - The phases made inside the block from VDD cannot swing to the
@@ -394,10 +399,12 @@ The open rows name these items of the plan's order of work.
      - What it builds
      - Its rows in signoff/pending
    * - capacitor-array item
-     - the capacitor array primitive (sensor_caps), the switches and the
-       sharing network, the floorplan, the injection and ratio benches
-     - ``brief:cell/cap_array``, ``brief:cell/switches``,
-       ``brief:bench/injection``, ``brief:bench/cap_ratio``
+     - the capacitor array primitive (sensor_caps) and the ratio bench, then
+       the switches and the sharing network, the floorplan and the injection
+       bench
+     - ``primitives:spec:cap_ratio``, ``brief:cell/switches``,
+       ``brief:bench/injection``, ``brief:bench/settling``,
+       ``brief:bench/plate_a``
    * - conversion item
      - the logic through d_cosim, the conversion bench, sensor_frontend laid
        out whole, the fault cvbe_doubled

@@ -273,7 +273,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     def capm(r, c):
         return Box(xs[c], ys[r], round(xs[c] + w, 6), round(ys[r] + l, 6))
 
-    # the drawn centres against the common-centroid rule
+    # check the drawn centres
     centres = {}
     for letter, r, c in pattern.cells():
         b = capm(r, c)
@@ -282,7 +282,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     py = _mean_pitch(ys, l)
     require_centroid(centres, px, py, what=f"pattern {list(pattern.rows)} as drawn")
 
-    # the schematic
+    # write the schematic
     rename = rename or {}
     port = {n: rename.get(n, n) for g in order for n in (f"A{g}", f"B{g}")}
     units = []
@@ -299,7 +299,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     c_ = blk.cell
     blk.groups = centres
 
-    # units: capm, via3 and met4 landing in one cell
+    # place the units
     own = _landing(w, l)
     unit = blk.layout.create_cell(f"{name}_unit")
     draw.rect(unit, tech.CAPM, Box(0.0, 0.0, w, l))
@@ -311,7 +311,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     def landing(r, c):
         return own.moved(xs[c], ys[r])
 
-    # met3 bottom plates: rims, and fills between touching units of one plate
+    # draw the met3 bottom plates
     plates = {}
     for _, r, c in pattern.cells():
         key = plate[(r, c)]
@@ -325,7 +325,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
                 plate[(r, c + 1)] == plate[(r + 1, c)] == plate[(r + 1, c + 1)] == key:
             region.insert(Box(xs[c] + w, ys[r + 1] + l, xs[c + 1], ys[r]).dbox())
 
-    # met4 straps: every vertical pair of shared units, horizontal ones only where needed
+    # strap the shared landings
     for r, c in shared_units:
         if (r + 1, c) in shared_units:
             cx = capm(r, c).cx
@@ -336,13 +336,13 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
         draw.rect(c_, tech.MET4, Box(landing(r, c).x2, tech.snap(cy - STRAP_WIDTH / 2),
                                      landing(r, c + 1).x1, tech.snap(cy + STRAP_WIDTH / 2)))
 
-    # dummies: top plate to the shared plate by a via3 in a gap beside a shared unit
+    # tie the dummies' top plates
     for letter, r, c in pattern.cells():
         if letter != DUMMY:
             continue
         _tie_dummy(c_, pattern, plate, tracks, capm, landing, r, c)
 
-    # top-plate tracks between shields, up each channel
+    # run the top-plate tracks
     top = round(ys[0] + l, 6)
     bar_y = {}
     for k, grp in enumerate(others):
@@ -368,8 +368,8 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
                 else:
                     draw.rect(c_, tech.MET4, Box(landing(r, gap - 1).x2, y1, t2, y2))
                     stubs["left"].append((y1, y2))
-        # shields only where another group's plate is near, up to the first row with the shared
-        # plate on both sides to tie them to; beside shared units only they would add to its capacitance
+        # Shield only where another group's plate is near, up to the first row with the shared plate
+        # on both sides to tie to. Beside shared units alone a shield only adds to their capacitance.
         near = [r for r in range(deepest + 1) if plate[(r, gap - 1)] != "S" or plate[(r, gap)] != "S"]
         ties = [r for r in range(min(near)) if plate[(r, gap - 1)] == plate[(r, gap)] == "S"] if near else []
         shield_top = round(capm(ties[-1], gap).y2, 6) if ties else top
@@ -378,7 +378,7 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
         for side, (x1, x2) in (("left", s_left), ("right", s_right)):
             _shield(c_, pattern, plate, capm, gap, x1, x2, bottom, shield_top, stubs[side])
 
-    # bottom-plate tabs and met2 wires down to the bars
+    # bring the bottom plates down
     bottom_edge = ys[-1]
     shared_bar = Box(round(xs[0] - RIM, 6), round(bottom_edge - RIM - SHARED_BAR_HEIGHT, 6),
                      round(xs[-1] + w + RIM, 6), round(bottom_edge - RIM, 6))
@@ -410,14 +410,14 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     for region in plates.values():
         c_.shapes(draw.layer(blk.layout, tech.MET3)).insert(region.merged())
 
-    # met4 bus above the bars: a stub up from every top-row shared unit
+    # join the top row to the bus
     bus_y = round(top + BAR_MARGIN + len(others) * (BAR_WIDTH + BAR_SPACE) + BUS_GAP, 6)
     for r, c in shared_units:
         if r == 0:
             b = landing(r, c)
             draw.rect(c_, tech.MET4, Box(tech.snap(b.cx - STUB_WIDTH / 2), b.y2, tech.snap(b.cx + STUB_WIDTH / 2), bus_y))
 
-    # ports
+    # add the ports
     bar_x = (round(xs[0] - RIM, 6), round(xs[-1] + w + RIM, 6))
     blk.add_port(port[f"A{shared}"], tech.MET4, Box(bar_x[0], bus_y, bar_x[1], round(bus_y + BUS_WIDTH, 6)))
     blk.add_port(port[f"B{shared}"], tech.MET3, shared_bar)

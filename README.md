@@ -14,7 +14,7 @@ Q1/Q2 pnp array), `comparator` and `sensor_caps` (C_X, C_PTAT and C_vBE in one a
 
 ## The two commands
 
-    make         # installs what it needs, builds the cells into build/, runs `signoff run signoff/sensor.toml`
+    make         # installs what it needs, builds the cells into build/, runs `signoff run` on both configurations
     make test    # pytest, the build, `signoff run` on signoff/sensor.toml and signoff/primitives.toml, the open items printed
 
 `make bench-speed` times one 1000-cycle conversion of a stand-in netlist of the front end's size

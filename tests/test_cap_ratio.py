@@ -43,7 +43,7 @@ def without_line(text, name):
 
 
 def test_good_log_hand_checked():
-    print("good log: every figure by hand")
+    print("good log: every figure against the arithmetic in its comments")
     bench = cr.read(GOOD)
     values = cr.figures(bench)
 

@@ -169,3 +169,15 @@ def test_cap_unit_refuses_bad_sizes(unit_um):
     print(f"cap_unit {unit_um!r} refused")
     with pytest.raises(ValueError, match="unit_um"):
         cap_unit(unit_um)
+
+
+@pytest.mark.parametrize("case", ["default", "sensor"])
+def test_no_metal_floats(case, default, sensor, tmp_path):
+    print(f"{case}: every met4 piece meets a via3 and every met2 piece a via2")
+    block = default if case == "default" else sensor
+    path = block.write_gds(tmp_path / "array.gds")
+    _, region, _ = read_back(path, (tech.MET3,))
+    for metal, cut in ((tech.MET4, tech.VIA3), (tech.MET2, tech.VIA2)):
+        pieces = region(metal)
+        assert pieces.count() > 0
+        assert pieces.not_interacting(region(cut)).is_empty()

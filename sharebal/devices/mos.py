@@ -1,4 +1,4 @@
-"""Thin-oxide MOSFETs: nfet_01v8, pfet_01v8 and pfet_01v8_lvt."""
+"""MOSFETs"""
 
 from .. import draw, netlist, tech
 from ..block import Block
@@ -6,11 +6,15 @@ from ..draw import Box
 from . import taps
 
 MODEL = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8",
-         "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
-PMOS = ("pfet", "pfet_lvt")  # kinds drawn in their own n-well with an n-tap body
-L_MIN_UM = {"pfet_lvt": tech.LVT_PFET_L_MIN}  # um, least gate length where it is above poly.1a
+         "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+         "nfet_g5v0d10v5": "sky130_fd_pr__nfet_g5v0d10v5", "pfet_g5v0d10v5": "sky130_fd_pr__pfet_g5v0d10v5"}
+PMOS = ("pfet", "pfet_lvt", "pfet_g5v0d10v5")  # kinds drawn in their own n-well with an n-tap body
+THICK = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")  # kinds drawn under HVI (thick gate oxide)
+L_MIN_UM = {"pfet_lvt": tech.LVT_PFET_L_MIN, "nfet_g5v0d10v5": tech.HV_GATE_L_MIN,
+            "pfet_g5v0d10v5": tech.HV_GATE_L_MIN}  # um, least gate length where it is above poly.1a
+L_MIN_RULE = {"pfet_lvt": "poly.1b", "nfet_g5v0d10v5": "hvpoly.13", "pfet_g5v0d10v5": "hvpoly.13"}
 L_MAX_UM = 40.0  # um, the longest gate drawn (long triode devices); models stop at 20.2 um
-MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort bins, exclusive (models_fet.spice)
+MODEL_L_MAX_UM = 20.2  # um, largest lmax of the kit's pshort/nshort and nhv/phv bins, exclusive (models_fet.spice)
 
 SD_WIDTH = 0.29  # um, contacted source/drain region: licon.1 0.17 + 2 x 0.06 (licon.11 0.055 to
 # each gate; licon.5c 0.06 at the diffusion's ends; poly.7 0.25 at the ends)
@@ -32,7 +36,7 @@ def check(kind, w_um, l_um, nf):
     """Refuse bad parameters with a ValueError naming the parameter; returns nothing."""
     if kind not in MODEL:
         raise ValueError(f"kind must be one of {sorted(MODEL)}, not {kind!r}")
-    l_rule = f"poly.1b, the least l of {MODEL[kind]}" if kind in L_MIN_UM else "poly.1a"
+    l_rule = f"{L_MIN_RULE[kind]}, the least l of {MODEL[kind]}" if kind in L_MIN_UM else "poly.1a"
     for pname, value, least, most, rule in (("w_um", w_um, tech.MOS_WIDTH_MIN, None, "difftap.2"),
                                              ("l_um", l_um, L_MIN_UM.get(kind, tech.POLY_WIDTH), L_MAX_UM,
                                               l_rule)):
@@ -55,8 +59,10 @@ def geometry(kind, w_um, l_um, nf=1):
     (nf poly gates with their end caps), poly_bar, band_y (y1, y2 of the
     gate/drain band), g (the G strap), d (the D strap), s (the S strap),
     columns (x1, x2 of the met1 column on each region), tap (the body strip), well (the
-    n-well, pfet and pfet_lvt, else None), implant (diffusion implant), lvtn (the
-    LVTN implant, pfet_lvt only, else None), cell (all of it).
+    n-well of every kind in PMOS, else None), implant (diffusion implant), lvtn (the
+    LVTN implant, pfet_lvt only, else None), hvi (the thick-oxide marker, kinds in
+    THICK only, else None), hvntm (the n tip implant, nfet_g5v0d10v5 only, else
+    None), cell (all of it).
     """
     check(kind, w_um, l_um, nf)
     w, l = float(w_um), float(l_um)
@@ -80,18 +86,25 @@ def geometry(kind, w_um, l_um, nf=1):
     tap_y2 = round(s.y1 - tech.MET1_SPACE, 6)
     tap = Box(0.0, round(tap_y2 - TAP_WIDTH, 6), length, tap_y2)
     implant = diff.grow(tech.IMPLANT_ENC_DIFF)
-    well = lvtn = None
+    well = lvtn = hvi = hvntm = None
     if kind in PMOS:
-        well = Box(-tech.NWELL_ENC_PDIFF, round(tap.y1 - tech.NWELL_ENC_NTAP, 6),
-                   round(length + tech.NWELL_ENC_PDIFF, 6), round(w + tech.NWELL_ENC_PDIFF, 6))
+        pdiff_enc, ntap_enc = ((tech.HV_NWELL_ENC_PDIFF, tech.HV_NWELL_ENC_NTAP) if kind in THICK
+                               else (tech.NWELL_ENC_PDIFF, tech.NWELL_ENC_NTAP))
+        well = Box(-pdiff_enc, round(tap.y1 - ntap_enc, 6), round(length + pdiff_enc, 6), round(w + pdiff_enc, 6))
     if kind == "pfet_lvt":
         lvtn = diff.grow(tech.LVTN_ENC_GATE)  # lvtn.4b across the channel; more along it
         _check_lvtn(lvtn, well)
-    outer = well or Box(implant.x1, round(tap.y1 - tech.IMPLANT_ENC_TAP, 6), implant.x2, implant.y2)
+    if kind == "pfet_g5v0d10v5":
+        hvi = well  # hvnwell.9: HVI covers the whole n-well
+    elif kind == "nfet_g5v0d10v5":
+        hvntm = diff.grow(tech.HVNTM_ENC_NDIFF)
+        hvi = Box(min(hvntm.x1, -tech.HVI_ENC_DIFF), round(tap.y1 - tech.HVI_ENC_DIFF, 6),
+                  max(hvntm.x2, round(length + tech.HVI_ENC_DIFF, 6)), max(hvntm.y2, round(w + tech.HVI_ENC_DIFF, 6)))
+    outer = hvi or well or Box(implant.x1, round(tap.y1 - tech.IMPLANT_ENC_TAP, 6), implant.x2, implant.y2)
     npc_y2 = round(licon_y1 + tech.LICON_SIZE + tech.NPC_ENC_POLY_LICON, 6)  # licon.15 over the poly contacts
     cell = Box(outer.x1, outer.y1, outer.x2, max(band[1], poly_bar.y2, npc_y2))
     return dict(diff=diff, regions=regions, gates=gates, poly_bar=poly_bar, band_y=band, g=g, d=d, s=s,
-                columns=columns, tap=tap, well=well, implant=implant, lvtn=lvtn, cell=cell)
+                columns=columns, tap=tap, well=well, implant=implant, lvtn=lvtn, hvi=hvi, hvntm=hvntm, cell=cell)
 
 
 def _check_lvtn(lvtn, well):
@@ -106,11 +119,12 @@ def _check_lvtn(lvtn, well):
 
 
 def mos(kind, w_um, l_um, nf=1, name=None):
-    """One thin-oxide MOSFET as a Block: kind "pfet", "pfet_lvt" or "nfet", nf fingers of w_um x l_um (um).
+    """One MOSFET as a Block: kind one of MODEL's keys, nf fingers of w_um x l_um (um).
 
     w_um: width of one finger (>= 0.42 um, difftap.2); l_um: gate length
-    (0.15 um, poly.1a, or for pfet_lvt 0.35 um, poly.1b, to L_MAX_UM); both
-    on the 5 nm grid; nf >= 1.
+    (0.15 um, poly.1a, or for pfet_lvt 0.35 um, poly.1b, or for the
+    g5v0d10v5 kinds 0.5 um, hvpoly.13, to L_MAX_UM); both on the 5 nm grid;
+    nf >= 1.
     Ports S, D, G, B on met1. Subcircuit NAME D G S B: m = nf devices of w_um.
     name defaults to e.g. pfet_w1_l8_nf1.
 
@@ -120,8 +134,8 @@ def mos(kind, w_um, l_um, nf=1, name=None):
     (port D); the gates are joined by a poly bar above the diffusion, contacted
     along its length and brought to a met1 strap at the left (port G) beside
     the drain strap. The body is a contacted tap strip below the source strap
-    (port B): an n-tap in the device's own n-well for "pfet" and "pfet_lvt", a
-    p-tap for "nfet".
+    (port B): an n-tap in the device's own n-well for the kinds in PMOS, a
+    p-tap for "nfet" and "nfet_g5v0d10v5".
 
     "pfet_lvt" is "pfet" drawn alike, plus the LVTN implant (125/44) over the
     diffusion: the diffusion grown by lvtn.4b's 0.18 um, so every gate is
@@ -132,6 +146,20 @@ def mos(kind, w_um, l_um, nf=1, name=None):
     plowvt_model bins in models_fet.spice, which end at 20.2 um like pfet's).
     A neighbour keeps lvtn.3a (0.18 um) from its gate and lvtn.3b (0.235 um,
     along S/D) from its pfet to the LVTN edge, which lies at the n-well edge.
+
+    The thick-oxide kinds "nfet_g5v0d10v5" and "pfet_g5v0d10v5" are drawn in
+    the same frame with the same ports, under HVI (75/20), with gates of at
+    least 0.5 um (hvpoly.13, also the least lmin of the kit's nhv and phv
+    model bins, which end at 20.2 um). The nfet's HVI encloses the diffusion
+    and the p-tap by hvdifftap.22 (0.18 um) and holds HVNTM (125/20), the
+    diffusion grown by hvntm.3's 0.185 um. The pfet's n-well encloses the
+    diffusion and the n-tap by 0.33 um (hvdifftap.17 and .19), and its HVI is
+    the n-well itself (hvnwell.9). Every licon, poly and implant rule has the
+    same value as for the thin kinds. A neighbour keeps hvi.2a (0.7 um) from
+    the HVI, or shares it, and hvi.5 (0.7 um) from it to a thin n-well. Its
+    diffusion or tap keeps hvdifftap.23 (0.18 um) from the HVI. The pfet's
+    n-well keeps hvnwell.8 (2.0 um) from any n-well on another net, and
+    hvdifftap.18 and .20 (0.43 um) from an n+ diffusion or p+ tap outside it.
 
     Frame: the diffusion's lower left corner is (0, 0); x runs along the
     channel length, y along the width. w_um is the width of ONE finger; the
@@ -153,13 +181,17 @@ def mos(kind, w_um, l_um, nf=1, name=None):
                           w_total=um_text(nf * w_um), l=um_text(l_um), nf=nf)
     blk = Block(name, text)
     c = blk.cell
-    # diff and its implant (p+ for pfet and pfet_lvt, n+ for nfet); n-well for both pfets
+    # diff and its implant (p+ for the kinds in PMOS, else n+); n-well for those in PMOS
     draw.rect(c, tech.DIFF, g["diff"])
     draw.rect(c, tech.PSDM if kind in PMOS else tech.NSDM, g["implant"])  # psd.5a / nsd.5a
     if g["well"] is not None:
-        draw.rect(c, tech.NWELL, g["well"])  # difftap.8 round the diff, difftap.10 round the tap
+        draw.rect(c, tech.NWELL, g["well"])  # difftap.8 and .10 round diff and tap (hvdifftap.17 and .19)
     if g["lvtn"] is not None:
         draw.rect(c, tech.LVTN, g["lvtn"])  # lvtn.4b round the gates, lvtn.10 in the n-well
+    if g["hvi"] is not None:
+        draw.rect(c, tech.HVI, g["hvi"])  # hvdifftap.22 round diff and tap; the n-well's own box (hvnwell.9)
+    if g["hvntm"] is not None:
+        draw.rect(c, tech.HVNTM, g["hvntm"])  # hvntm.3 round the n+ diff
     # poly: gates with their end caps (poly.8) and the bar above that joins them
     for gate in g["gates"]:
         draw.rect(c, tech.POLY, gate)

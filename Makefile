@@ -2,9 +2,9 @@
 PYTHON ?= python3
 # Cases that `make build` turns into build/gds/*.gds and build/spice/*.spice.
 CASES := blocks/sensor/ptat_core.py blocks/sensor/comparator.py blocks/sensor/sensor_caps.py \
-	tests/cases/primitive_defaults.py
+	blocks/sensor/sharing_network.py tests/cases/primitive_defaults.py
 # Cells with a device budget (sharebal.checks.devices), counted after `signoff run signoff/sensor.toml`.
-DEVICE_CELLS := ptat_core comparator
+DEVICE_CELLS := ptat_core comparator sharing_network
 # Every configuration of a landed part; a missing one fails the tests (design review R-10).
 CONFIGS := signoff/sensor.toml signoff/primitives.toml
 # Time a stage: prints its minutes, keeps its exit status.

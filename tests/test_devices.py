@@ -133,3 +133,19 @@ def test_command_line(tmp_path):
     ok = subprocess.run([sys.executable, "-m", "sharebal.checks.devices", str(path)],
                         capture_output=True, text=True, cwd=ROOT)
     assert ok.returncode == 0 and ok.stdout.startswith("devices: ptat_core: 24 of 24")
+
+
+# ---- MiM units: listed, not counted
+
+def with_mim(text, cell, n_mim):
+    units = "".join(f"XC{i} E1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92\n" for i in range(n_mim))
+    return text.replace(f".ends {cell}", units + f".ends {cell}")
+
+
+@pytest.mark.parametrize("n_pfet, passed", [(12, True), (13, False)])
+def test_mim_units_are_listed_not_counted(tmp_path, n_pfet, passed):
+    print(f"sharing_network: {n_pfet} pfet and 209 MiM units against 12")
+    path = write(tmp_path, "sharing_network", with_mim(extracted("sharing_network", n_pfet), "sharing_network", 209))
+    ok, line = judge(path)
+    assert ok is passed
+    assert f": {n_pfet} of 12 (pfet_01v8 {n_pfet}; not counted: cap_mim_m3_1 209)" in line

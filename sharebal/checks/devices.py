@@ -17,6 +17,9 @@ BUDGET = {
 }
 
 SAYS = "over device budget"
+# MiM units are listed but not counted against the budget: an idle unit adds about 0.02 s to a
+# conversion, against 0.70 to 0.83 s for an idle MOSFET (make bench-speed-devices).
+UNCOUNTED = {KIT_PREFIX + "cap_mim_m3_1", KIT_PREFIX + "cap_mim_m3_2"}
 PARASITICS = set("RC")  # extracted wiring; an ideal element anywhere else is refused
 MULT = re.compile(r"^m=(\d+)$", re.I)
 
@@ -118,11 +121,14 @@ def judge(path, budget=None):
     except (OSError, UnicodeDecodeError) as err:
         raise CheckError(f"cannot read {path}: {err}") from None
     counts = count(text, cell)
-    total = sum(counts.values())
-    kinds = ", ".join(f"{model[len(KIT_PREFIX):]} {n}" for model, n in sorted(counts.items()))
+    counted = {model: n for model, n in counts.items() if model not in UNCOUNTED}
+    total = sum(counted.values())
+    kinds = ", ".join(f"{model[len(KIT_PREFIX):]} {n}" for model, n in sorted(counted.items()))
+    listed = ", ".join(f"{model[len(KIT_PREFIX):]} {n}" for model, n in sorted(counts.items()) if model in UNCOUNTED)
     passed = total <= budget[cell]
     head = "devices" if passed else SAYS
-    return passed, f"{head}: {cell}: {total} of {budget[cell]} ({kinds})"
+    tail = f"; not counted: {listed}" if listed else ""
+    return passed, f"{head}: {cell}: {total} of {budget[cell]} ({kinds}{tail})"
 
 
 def main(argv=None):

@@ -1,0 +1,11 @@
+* {{ name }}: the front end's capacitor array and its thick-oxide switches.
+* Precharge (PRE): AP and AV to E1, BP to E2, BV to VSS. Share (SHP or SHB): the plate A to VX,
+* the plate B to E1. Reset (RST): VX to E1. Each dummy, on a plate A, is driven by the inverted
+* share phase of its switch.
+.subckt {{ name }} {{ ports|join(' ') }}
+XC VX E1 AP BP AV BV {{ caps }}
+{% for d in devices %}
+X{{ d.name }} {{ d.d }} {{ d.g }} {{ d.s }} VSS {{ d.model }} w={{ d.w }} l={{ d.l }} nf=1{% if d.nf > 1 %} m={{ d.nf }}{% endif %}
+
+{% endfor %}
+.ends {{ name }}

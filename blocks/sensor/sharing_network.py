@@ -9,7 +9,7 @@ from sharebal.devices import mos as mosdevice
 from sharebal.draw import Box
 
 HERE = Path(__file__).parent
-PORTS = ("VX", "E1", "E2", "VSS", "RST", "PRE", "SHP", "SHB", "SHPB", "SHBB")
+PORTS = ("VX", "E1", "E2", "VSS", "RST", "PRE", "SHP", "SHB")
 KIND = "nfet_g5v0d10v5"
 
 # switch: (drain, gate, source, w_um, l_um, nf); every body is on VSS
@@ -23,13 +23,13 @@ DEVICES = {
     "S7": ("VX", "SHB", "AV", 0.42, 0.5, 1),
     "S8": ("BV", "SHB", "E1", 0.42, 0.5, 1),
     "S9": ("VX", "RST", "E1", 0.42, 0.5, 1),
-    "D5": ("AP", "SHPB", "AP", 0.42, 0.5, 1),
-    "D7": ("AV", "SHBB", "AV", 0.42, 0.5, 1),
 }
+# No dummies: full-size ones on the plates A (D5 on AP, gate SHPB; D7 on AV, gate SHBB) added
+# about -0.72 fC a cycle on VX at tt, 27 C, twice what they were to cancel (docs/sharing_network.md).
 # the plate-A switches sit above the array, the plate-B switches below it, left to right
-TOP_ROW = ("S1", "D5", "S5", "S9", "S7", "D7", "S3")
+TOP_ROW = ("S1", "S5", "S9", "S7", "S3")
 BOTTOM_ROW = ("S2", "S6", "S8", "S4")
-TOP_GATES = ("PRE", "SHP", "SHB", "RST", "SHPB", "SHBB")
+TOP_GATES = ("PRE", "SHP", "SHB", "RST")
 BOTTOM_GATES = ("PRE", "SHP", "SHB")
 
 WIRE = 0.40  # um, met2 wires; a via2 with via2.5 round it fits across

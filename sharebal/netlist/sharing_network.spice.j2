@@ -1,7 +1,6 @@
 * {{ name }}: the front end's capacitor array and its thick-oxide switches.
 * Precharge (PRE): AP and AV to E1, BP to E2, BV to VSS. Share (SHP or SHB): the plate A to VX,
-* the plate B to E1. Reset (RST): VX to E1. Each dummy, on a plate A, is driven by the inverted
-* share phase of its switch.
+* the plate B to E1. Reset (RST): VX to E1.
 .subckt {{ name }} {{ ports|join(' ') }}
 XC VX E1 AP BP AV BV {{ caps }}
 {% for d in devices %}

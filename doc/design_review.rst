@@ -365,8 +365,11 @@ Second review of the plan
      - none stated
      - The dummies and the precharge-switch sizes are chosen by an injection
        bench over a whole cycle with the real precharge switches.
-     - Open: capacitor-array item (``brief:cell/switches``,
-       ``brief:bench/injection``).
+     - The injection bench (``signoff sim signoff/sensor.toml injection``)
+       measures a whole cycle with the real precharge switches. Dummies on
+       the plates A doubled the error and were removed. SHB cycles still
+       miss 0.03 fC by 3 to 13 times on the schematic
+       (``brief:bench/injection``, docs/sharing_network.md).
    * - S-3
      - The dummies' inverted phases have no port.
      - The phases made inside the block from VDD cannot swing to the

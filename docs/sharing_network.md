@@ -82,9 +82,9 @@ fC. S7 wider (w 0.63 um or 2 fingers) moves SHB positive but spreads it further 
 and no sizing tried meets 0.03 fC at every corner and temperature. The SHB line needs a change of
 timing or topology (for example S4 opened before S3), which is not made yet.
 
-By hand, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island (channel charge
+Computed from its size, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island (channel charge
 0.625 fF x 0.264 V = 0.165 fC, and overlap 2 x 0.275 fF/um x 0.42 um x 1.8 V = 0.417 fC), against
--0.72 fC simulated as the difference with and without the dummies. The hand figure leaves out the
+-0.72 fC simulated as the difference with and without the dummies. The computed figure leaves out the
 model's bias-dependent overlap.
 
 On the extracted netlist the bench does not measure injection yet. Its capacitance step picks up

@@ -1,21 +1,18 @@
 """Capacitor-ratio post script."""
 
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sharebal.figures import LogError, number, printed
+
 LINE = re.compile(r"^\s*((?:c|cq|n|k)_\w+)\s*=\s*(.*?)\s*$", re.I)
 UNIT = re.compile(r"(c|cq)_(unit|drawn)_ff")
 GROUP = re.compile(r"(c|cq)_([a-z0-9]+)_([a-z0-9]+)_ff")
 COUNT = re.compile(r"n_([a-z0-9]+)_([a-z0-9]+)")
 COUPLING = re.compile(r"k_([a-z0-9]+)_([a-z0-9]+)_([a-z0-9]+)_ff")
-
-
-class LogError(ValueError):
-    """The run's log lacks or garbles a figure."""
 
 
 @dataclass
@@ -41,45 +38,23 @@ class Bench:
     couplings: dict = field(default_factory=dict)
 
 
-def printed(text):
-    """{name: [value text]} of every line that prints a c_, cq_, n_ or k_ figure."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found.setdefault(match[1].lower(), []).append(match[2])
-    return found
-
-
-def number(name, values):
-    if len(values) != 1:
-        raise LogError(f"{name} printed {len(values)} times, not once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise LogError(f"{name} = {values[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LogError(f"{name} = {values[0]!r} is not a finite number")
-    return value
-
-
-def capacitance(name, values):
-    value = number(name, values)
+def capacitance(found, name):
+    value = number(found, name)
     if value <= 0:
         raise LogError(f"{name} = {value:g} is not a positive capacitance")
     return value
 
 
-def count(name, values):
-    value = number(name, values)
+def count(found, name):
+    value = number(found, name)
     if value <= 0 or value != int(value):
-        raise LogError(f"{name} = {values[0]} is not a positive whole number of units")
+        raise LogError(f"{name} = {found[name][0]} is not a positive whole number of units")
     return int(value)
 
 
 def read(text):
     """The bench's figures from a run's log text, each checked."""
-    found = printed(text)
+    found = printed(text, LINE, lower=True)
 
     # sort the names into unit, groups and couplings
     seen, couplings = {}, {}
@@ -100,14 +75,14 @@ def read(text):
     for name in units:
         if name not in found:
             raise LogError(f"{name} printed 0 times, not once")
-    bench = Bench(*(capacitance(name, found[name]) for name in units), [])
+    bench = Bench(*(capacitance(found, name) for name in units), [])
     for (array, group) in seen:
         names = {"c": f"c_{array}_{group}_ff", "cq": f"cq_{array}_{group}_ff", "n": f"n_{array}_{group}"}
         for name in names.values():
             if name not in found:
                 raise LogError(f"{name} printed 0 times, not once (group {array} {group.upper()} has other figures)")
-        bench.groups.append(Group(array, group, capacitance(names["c"], found[names["c"]]),
-                                  capacitance(names["cq"], found[names["cq"]]), count(names["n"], found[names["n"]])))
+        bench.groups.append(Group(array, group, capacitance(found, names["c"]), capacitance(found, names["cq"]),
+                                  count(found, names["n"])))
 
     # read the coupling between every two groups of an array
     members = {}
@@ -123,7 +98,7 @@ def read(text):
                     raise LogError(f"k_{array}_{source}_{target}_ff printed 0 times, not once")
     if not couplings:
         raise LogError("no k_ figure: no array has two groups, so stray_ff can't be measured")
-    bench.couplings = {key: number(name, found[name]) for key, name in couplings.items()}
+    bench.couplings = {key: number(found, name) for key, name in couplings.items()}
     return bench
 
 

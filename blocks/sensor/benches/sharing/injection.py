@@ -1,40 +1,20 @@
 """Injection post script"""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from sharebal.figures import LogError, number, printed
 
 CASES = ("shp_p", "shp_n", "shb_p", "shb_n", "shp_p_e2", "shp_n_e2")
 CAPACITANCES = ("cx_pf", "cp_ff", "cv_ff")
 LINE = re.compile(r"^\s*(q_\w+_fc|c[xpv]_[pf]f)\s*=\s*(.*?)\s*$")
 
 
-class LogError(ValueError):
-    """The run's log lacks or garbles a figure."""
-
-
-def number(found, name):
-    texts = found.get(name, [])
-    if len(texts) != 1:
-        raise LogError(f"{name} printed {len(texts)} times, not once")
-    try:
-        value = float(texts[0])
-    except ValueError:
-        raise LogError(f"{name} = {texts[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LogError(f"{name} = {texts[0]!r} is not a finite number")
-    return value
-
-
 def charges(text):
     """{case: q in fC} of every case in CASES, each printed once as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found.setdefault(match[1], []).append(match[2])
+    found = printed(text, LINE)
 
     # refuse a charge of no known case, which the worst would leave out
     names = {f"q_{case}_fc": case for case in CASES}

@@ -1,43 +1,27 @@
 """Settling post script"""
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from sharebal.figures import LogError, number, printed
 
 PHASES = ("shp", "shb")
 RUNS = ("normal", "long")
 LINE = re.compile(r"^\s*(v0?_\w+_uv)\s*=\s*(.*?)\s*$")
 
 
-class LogError(ValueError):
-    """The run's log lacks or garbles a figure."""
-
-
 def voltages(text):
     """{name: v_X in uV} of v0_ (before) and v_ (after) of every phase and run, each printed once."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found.setdefault(match[1], []).append(match[2])
+    found = printed(text, LINE)
 
     # read before and after of each phase and run
     values = {}
     for phase in PHASES:
         for run in RUNS:
             for name in (f"v0_{phase}_{run}_uv", f"v_{phase}_{run}_uv"):
-                texts = found.get(name, [])
-                if len(texts) != 1:
-                    raise LogError(f"{name} printed {len(texts)} times, not once")
-                try:
-                    value = float(texts[0])
-                except ValueError:
-                    raise LogError(f"{name} = {texts[0]!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise LogError(f"{name} = {texts[0]!r} is not a finite number")
-                values[name] = value
+                values[name] = number(found, name)
     return values
 
 

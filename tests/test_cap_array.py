@@ -181,3 +181,60 @@ def test_no_metal_floats(case, default, sensor, tmp_path):
         pieces = region(metal)
         assert pieces.count() > 0
         assert pieces.not_interacting(region(cut)).is_empty()
+
+
+# ---- short port bars with shields between them
+
+def test_sensor_caps_bars_span_the_middle(sensor):
+    print("sensor_caps: the plate bars of C_PTAT and C_vBE span 44 to 92 um, VX and E1 the whole array")
+    for port in ("AP", "BP", "AV", "BV"):
+        box = sensor.ports[port][1]
+        assert (box.x1, box.x2) == (44.0, 92.0), port
+    assert sensor.ports["VX"][1].x2 - sensor.ports["VX"][1].x1 > 150
+    assert sensor.ports["E1"][1].x2 - sensor.ports["E1"][1].x1 > 150
+
+
+def test_shields_lie_between_the_bars_and_join_the_shared_plate(sensor, tmp_path):
+    print("sensor_caps: a met3 strip between AP and AV and between BP and BV, each part of E1's plate")
+    _, region, _ = read_back(sensor.write_gds(tmp_path / "caps.gds"), (tech.MET3,))
+    met3 = region(tech.MET3).merged()
+    e1 = sensor.ports["E1"][1]
+    for low, high in (("AP", "AV"), ("BV", "BP")):
+        a, b = sensor.ports[low][1], sensor.ports[high][1]
+        assert round(b.y1 - a.y2, 6) == pytest.approx(2 * tech.MET3_SPACE + 0.40), (low, high)
+        strip = met3.interacting(_spot(68.0, (a.y2 + b.y1) / 2))
+        assert strip.count() == 1, f"no strip between {low} and {high}"
+        assert not strip.interacting(_spot(e1.x1 + 1.0, e1.cy)).is_empty(), f"the strip between {low} and {high} is off E1"
+        for port in (low, high):
+            bar = sensor.ports[port][1]
+            assert strip.interacting(_spot(bar.cx, bar.cy)).is_empty(), f"the strip touches {port}"
+
+
+def _spot(x, y):
+    """A 20 nm square region at (x, y) um."""
+    import klayout.db as db
+    return db.Region(db.Box(tech.dbu(x - 0.01), tech.dbu(y - 0.01), tech.dbu(x + 0.01), tech.dbu(y + 0.01)))
+
+
+@pytest.mark.parametrize("span, says", [
+    ((44.0,), "pair"), ("44 92", "pair"), ((44.0, True), "pair"),
+    ((44.002, 92.0), "grid"),
+    ((0.0, 92.0), "within"), ((44.0, 160.0), "within"), ((92.0, 44.0), "within"),
+    ((64.0, 92.0), "leaves out"), ((44.0, 90.0), "leaves out"),
+])
+def test_bad_bar_span_refused(span, says):
+    print(f"bar_span_um {span!r} refused ({says})")
+    rows = load_sensor_caps().ROWS
+    with pytest.raises(ValueError, match=f"bar_span_um.*{says}"):
+        cap_array(rows, 6.92, shared="X", groups="XPV", bar_span_um=span)
+
+
+def test_bar_span_just_holds_the_last_track():
+    print("bar_span_um: a span ending BAR_REACH past the last track is drawn, one grid step less is refused")
+    from sharebal.primitives import cap_array as module
+    rows = load_sensor_caps().ROWS
+    end = round(89.2 + module.BAR_REACH, 6)  # the track in column gap 11 spans 88.8 to 89.2 um
+    block = cap_array(rows, 6.92, shared="X", groups="XPV", bar_span_um=(44.0, end))
+    assert block.ports["AP"][1].x2 == end
+    with pytest.raises(ValueError, match="leaves out"):
+        cap_array(rows, 6.92, shared="X", groups="XPV", bar_span_um=(44.0, round(end - tech.GRID, 6)))

@@ -30,7 +30,8 @@ DEVICES = {
 TOP_ROW = ("S1", "S5", "S9", "S7", "S3")
 BOTTOM_ROW = ("S2", "S6", "S8", "S4")
 TOP_GATES = ("PRE", "SHP", "SHB", "RST")
-BOTTOM_GATES = ("PRE", "SHP", "SHB")
+# PRE's rail farthest from the plate-B bars, since BV floats after PRE falls in SHP cycles
+BOTTOM_GATES = ("SHB", "SHP", "PRE")
 
 WIRE = 0.40  # um, met2 wires; a via2 with via2.5 round it fits across
 PAD = 0.32  # um, met1 and met2 round one via: via.1a 0.15 + 2 x via.5a 0.085
@@ -40,7 +41,9 @@ RAIL = 0.80  # um, met3 rails
 RAIL_GAP = 0.50  # um, between rails (m3.2 0.3)
 ROW_GAP = 0.80  # um, the array's last bar to a row's nearest rail
 RISER_GAP = 2.00  # um, the array's edge to the first riser
-BOTTOM_X = 20.0  # um, the array's left edge to the bottom row
+BOTTOM_X = 1.5  # um, the plate-B bars' left end to the bottom row
+SHIELD = 0.40  # um, the met3 VSS shield between the plate-B bars and the bottom row's rails
+SHIELD_REACH = 3.5  # um, the shield beyond the bars' left end, where it drops onto the tap rail
 
 
 def _sensor_caps():
@@ -107,6 +110,8 @@ def _wire(cell, pad, y):
 
 def _land(cell, x, rail, metal=tech.MET3):
     """A via2 (and a via3 for met4) from a met2 wire at x = (x1, x2) onto a rail's box."""
+    if x[0] < rail.x1 or x[1] > rail.x2:
+        raise ValueError(f"a wire at x {x[0]} to {x[1]} um misses its rail or bar, which spans {rail.x1} to {rail.x2} um")
     spot = Box(x[0], rail.y1, x[1], rail.y2)
     draw.via23(cell, spot)
     if metal == tech.MET4:
@@ -141,8 +146,8 @@ def sharing_network(name="sharing_network"):
 
     # set the bottom rails: the devices below the plate-B bars, then the gate rails and E2
     low_y = round(bars["BV"].y1 - ROW_GAP - 2 * PAD, 6)
-    # keep clear of the array's own met2 wires, which come down under its middle columns
-    x = round(left + BOTTOM_X, 6)
+    # keep left of the array's own met2 wires, which come down under its middle columns
+    x = round(bars["BV"].x1 + BOTTOM_X, 6)
     bottom = {}
     for key in BOTTOM_ROW:
         bottom[key] = Switch(blk, key, x, low_y, upside_down=True)
@@ -191,6 +196,17 @@ def sharing_network(name="sharing_network"):
         draw.via12(c, Box(vss_x, rail.y1, round(vss_x + WIRE, 6), rail.y2))
         tap_rails.append(rail)
     draw.rect(c, tech.MET2, Box(vss_x, tap_rails[1].y1, round(vss_x + WIRE, 6), tap_rails[0].y2))
+
+    # Shield BV from the bottom gate rails with a met3 strip on VSS, because BV floats after PRE falls
+    # in SHP cycles and the nearest rail coupled about 1.1 fF onto it across the open met3.
+    bv = bars["BV"]
+    y2 = round(bv.y1 - tech.MET3_SPACE, 6)
+    shield = Box(round(bv.x1 - SHIELD_REACH, 6), round(y2 - SHIELD, 6), round(bv.x2 + 1.0, 6), y2)
+    draw.rect(c, tech.MET3, shield)
+    drop = Box(shield.x1, shield.y1, round(shield.x1 + WIRE, 6), shield.y2)
+    draw.via12(c, drop)
+    draw.via23(c, drop)
+    draw.rect(c, tech.MET1, Box(drop.x1, drop.y1, drop.x2, tap_rails[1].y2))
 
     # join E1 at the top to the array's E1 bar by a met2 riser at the left
     e1_x = (e1_top.x1, round(e1_top.x1 + WIRE, 6))

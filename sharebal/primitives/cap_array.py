@@ -30,12 +30,15 @@ STRAP_WIDTH = 0.40  # met4 joining two landings of the shared group
 STUB_WIDTH = 0.40  # met4 from a landing to its track or to the bus
 BAR_WIDTH = 1.00  # met3 port bars above and below the array
 BAR_SPACE = 0.50  # between bars (m3.2 0.3)
+BAR_SHIELD = 0.40  # met3 strip on the shared plate between two short bars
+SHIELDED_SPACE = round(2 * tech.MET3_SPACE + BAR_SHIELD, 6)  # between short bars: m3.2, strip, m3.2
 BAR_MARGIN = round(RIM + tech.CAPM_BOTTOM_PLATE_SPACE + 0.06, 6)  # capm to a bar: capm.3 + capm.2b_a
 SHARED_BAR_HEIGHT = 0.80  # the shared plate's own bar, merged with its bottom row
 BUS_GAP = 1.00  # the last bar to the shared group's met4 bus
 BUS_WIDTH = 1.00
 B_WIRE = 0.40  # met2 from a bottom-plate tab down to its bar
 B_SLOT = 1.00  # pitch of the met2 wires under one column
+BAR_REACH = 1.00  # bar beyond each track or bottom-plate wire that lands on it
 TAB_DEPTH = round(tech.CAPM_VIA2_SPACE + tech.VIA2_SIZE + tech.MET3_ENC_VIA2, 6)  # capm.8, via2.1a, via2.5
 
 
@@ -232,7 +235,55 @@ def _mean_pitch(starts, size):
     return abs(starts[-1] - starts[0]) / (len(starts) - 1)
 
 
-def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, rename=None, name="cap_array"):
+def _track_spans(tracks, xs, w):
+    """{gap: (x1, x2)} of each met4 top-plate track, centred in its column gap."""
+    spans = {}
+    for gap in tracks:
+        xa = round(xs[gap - 1] + w, 6)
+        mid = round(xa + (xs[gap] - xa) / 2, 6)
+        spans[gap] = (tech.snap(mid - TRACK_WIDTH / 2), tech.snap(mid + TRACK_WIDTH / 2))
+    return spans
+
+
+def _bottom_wires(islands, capm):
+    """(island index, row, column, x1, x2) of each met2 wire from an island's bottom plate down."""
+    slots = {}
+    for i, isl in enumerate(islands):
+        r = max(u[0] for u in isl.units)
+        c = min(cc for rr, cc in isl.units if rr == r)
+        slots.setdefault(c, []).append(i)
+    wires = []
+    for c, members in slots.items():
+        for k, i in enumerate(members):
+            r = max(u[0] for u in islands[i].units if u[1] == c)
+            cx = tech.snap(capm(r, c).cx + (k - (len(members) - 1) / 2) * B_SLOT)
+            wires.append((i, r, c, tech.snap(cx - B_WIRE / 2), tech.snap(cx + B_WIRE / 2)))
+    return wires
+
+
+def _bar_span(bar_span_um, full, track_spans, wires):
+    """The bars' x span: full when bar_span_um is None, else checked to hold every track and wire."""
+    if bar_span_um is None:
+        return full
+    if (not isinstance(bar_span_um, tuple) or len(bar_span_um) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in bar_span_um)):
+        raise ValueError(f"bar_span_um must be an (x1, x2) pair in um, not {bar_span_um!r}")
+    x1, x2 = (round(float(v), 6) for v in bar_span_um)
+    if not (tech.on_grid(x1) and tech.on_grid(x2)):
+        raise ValueError(f"bar_span_um {bar_span_um} is off the {tech.GRID} um grid")
+    if x1 - tech.MET3_SPACE - BAR_SHIELD < full[0] or x2 > full[1] or x2 <= x1:
+        raise ValueError(f"bar_span_um {bar_span_um} must lie within the array's {full[0]} to {full[1]} um, "
+                         f"with {round(tech.MET3_SPACE + BAR_SHIELD, 6)} um left of it for the shields' leg")
+    ends = list(track_spans.values()) + [(a, b) for _, _, _, a, b in wires]
+    for a, b in ends:
+        if a - BAR_REACH < x1 - 1e-9 or b + BAR_REACH > x2 + 1e-9:
+            raise ValueError(f"bar_span_um {bar_span_um} leaves out a track or bottom-plate wire at {a} to {b} um "
+                             f"(each needs {BAR_REACH} um of bar beside it)")
+    return x1, x2
+
+
+def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, rename=None, name="cap_array",
+              bar_span_um=None):
     """A common-centroid array of cap_mim_m3_1 units as a Block.
 
     pattern: a Pattern or a list of rows of group letters, row 0 at the top
@@ -243,7 +294,10 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     the 5 nm grid). shared: the group that fills the array, shares one bottom
     plate and serves as the others' dummies (default: the largest group).
     groups: the letters expected, each of which must have a unit. rename:
-    {port: new name}.
+    {port: new name}. bar_span_um: (x1, x2) of the other groups' port bars,
+    um from the first unit's left edge (default: the array's width); it must
+    hold every track and bottom-plate wire with BAR_REACH of bar beside it.
+    Short bars couple less to each other and to the bus.
 
     Ports: A<g> (top plate) and B<g> (bottom plate) for each group g, shared
     group first, then the others in order. The shared group's A is the met4
@@ -272,6 +326,13 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
 
     def capm(r, c):
         return Box(xs[c], ys[r], round(xs[c] + w, 6), round(ys[r] + l, 6))
+
+    # check the bars' span
+    track_spans = _track_spans(tracks, xs, w)
+    wires = _bottom_wires(islands, capm)
+    full = (round(xs[0] - RIM, 6), round(xs[-1] + w + RIM, 6))
+    bar_x = _bar_span(bar_span_um, full, track_spans, wires)
+    space = BAR_SPACE if bar_span_um is None else SHIELDED_SPACE
 
     # check the drawn centres
     centres = {}
@@ -346,12 +407,10 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     top = round(ys[0] + l, 6)
     bar_y = {}
     for k, grp in enumerate(others):
-        y1 = round(top + BAR_MARGIN + k * (BAR_WIDTH + BAR_SPACE), 6)
+        y1 = round(top + BAR_MARGIN + k * (BAR_WIDTH + space), 6)
         bar_y[grp] = (y1, round(y1 + BAR_WIDTH, 6))
     for gap, (grp, deepest) in sorted(tracks.items()):
-        xa = round(xs[gap - 1] + w, 6)
-        mid = round(xa + (xs[gap] - xa) / 2, 6)
-        t1, t2 = tech.snap(mid - TRACK_WIDTH / 2), tech.snap(mid + TRACK_WIDTH / 2)
+        t1, t2 = track_spans[gap]
         bottom = tech.snap(capm(deepest, gap).cy - STUB_WIDTH / 2)
         draw.rect(c_, tech.MET4, Box(t1, bottom, t2, bar_y[grp][1]))
         draw.via34(c_, Box(t1, bar_y[grp][0], t2, bar_y[grp][1]))
@@ -385,41 +444,44 @@ def cap_array(pattern=None, unit_um=DEFAULT_UNIT_UM, shared=None, groups=None, r
     plates["S"].insert(shared_bar.dbox())
     low_y = {}
     for k, grp in enumerate(others):
-        y2 = round(bottom_edge - BAR_MARGIN - k * (BAR_WIDTH + BAR_SPACE), 6)
+        y2 = round(bottom_edge - BAR_MARGIN - k * (BAR_WIDTH + space), 6)
         low_y[grp] = (round(y2 - BAR_WIDTH, 6), y2)
-    slots = {}
-    for i, isl in enumerate(islands):
-        r = max(u[0] for u in isl.units)
-        c = min(cc for rr, cc in isl.units if rr == r)
-        slots.setdefault(c, []).append(i)
-    for c, members in slots.items():
-        for k, i in enumerate(members):
-            isl = islands[i]
-            r = max(u[0] for u in isl.units if u[1] == c)
-            cx = tech.snap(capm(r, c).cx + (k - (len(members) - 1) / 2) * B_SLOT)
-            x1, x2 = tech.snap(cx - B_WIRE / 2), tech.snap(cx + B_WIRE / 2)
-            cap_bottom = capm(r, c).y1
-            plates[i].insert(Box(x1, round(cap_bottom - TAB_DEPTH, 6), x2, cap_bottom).dbox())
-            via_top = round(cap_bottom - tech.CAPM_VIA2_SPACE, 6)
-            vx = tech.snap(cx - tech.VIA2_SIZE / 2)
-            draw.rect(c_, tech.VIA2, Box(vx, round(via_top - tech.VIA2_SIZE, 6), round(vx + tech.VIA2_SIZE, 6), via_top))
-            y_bar = low_y[isl.group]
-            draw.rect(c_, tech.MET2, Box(x1, y_bar[0], x2, round(via_top + tech.MET2_ENC_VIA2_END, 6)))
-            draw.via23(c_, Box(x1, y_bar[0], x2, y_bar[1]))
+    for i, r, c, x1, x2 in wires:
+        cap_bottom = capm(r, c).y1
+        plates[i].insert(Box(x1, round(cap_bottom - TAB_DEPTH, 6), x2, cap_bottom).dbox())
+        via_top = round(cap_bottom - tech.CAPM_VIA2_SPACE, 6)
+        vx = tech.snap((x1 + x2) / 2 - tech.VIA2_SIZE / 2)
+        draw.rect(c_, tech.VIA2, Box(vx, round(via_top - tech.VIA2_SIZE, 6), round(vx + tech.VIA2_SIZE, 6), via_top))
+        y_bar = low_y[islands[i].group]
+        draw.rect(c_, tech.MET2, Box(x1, y_bar[0], x2, round(via_top + tech.MET2_ENC_VIA2_END, 6)))
+        draw.via23(c_, Box(x1, y_bar[0], x2, y_bar[1]))
+
+    # Shield short bars from each other by met3 strips on the shared plate, each tied to it by a met3
+    # leg left of the bars: a floating plate of one group would otherwise move the next group's.
+    if bar_span_um is not None:
+        leg = (round(bar_x[0] - tech.MET3_SPACE - BAR_SHIELD, 6), round(bar_x[0] - tech.MET3_SPACE, 6))
+        for k in range(len(others) - 1):
+            lower, upper = bar_y[others[k]], bar_y[others[k + 1]]
+            strip = Box(leg[0], round(lower[1] + tech.MET3_SPACE, 6), bar_x[1], round(upper[0] - tech.MET3_SPACE, 6))
+            plates["S"].insert(strip.dbox())
+            plates["S"].insert(Box(leg[0], top, leg[1], strip.y2).dbox())
+            upper, lower = low_y[others[k]], low_y[others[k + 1]]
+            strip = Box(leg[0], round(lower[1] + tech.MET3_SPACE, 6), bar_x[1], round(upper[0] - tech.MET3_SPACE, 6))
+            plates["S"].insert(strip.dbox())
+            plates["S"].insert(Box(leg[0], strip.y1, leg[1], shared_bar.y2).dbox())
 
     for region in plates.values():
         c_.shapes(draw.layer(blk.layout, tech.MET3)).insert(region.merged())
 
     # join the top row to the bus
-    bus_y = round(top + BAR_MARGIN + len(others) * (BAR_WIDTH + BAR_SPACE) + BUS_GAP, 6)
+    bus_y = round(top + BAR_MARGIN + len(others) * (BAR_WIDTH + space) + BUS_GAP, 6)
     for r, c in shared_units:
         if r == 0:
             b = landing(r, c)
             draw.rect(c_, tech.MET4, Box(tech.snap(b.cx - STUB_WIDTH / 2), b.y2, tech.snap(b.cx + STUB_WIDTH / 2), bus_y))
 
     # add the ports
-    bar_x = (round(xs[0] - RIM, 6), round(xs[-1] + w + RIM, 6))
-    blk.add_port(port[f"A{shared}"], tech.MET4, Box(bar_x[0], bus_y, bar_x[1], round(bus_y + BUS_WIDTH, 6)))
+    blk.add_port(port[f"A{shared}"], tech.MET4, Box(full[0], bus_y, full[1], round(bus_y + BUS_WIDTH, 6)))
     blk.add_port(port[f"B{shared}"], tech.MET3, shared_bar)
     for grp in others:
         blk.add_port(port[f"A{grp}"], tech.MET3, Box(bar_x[0], bar_y[grp][0], bar_x[1], bar_y[grp][1]))

@@ -2,7 +2,7 @@ Review table of sharebal
 ========================
 
 This page is the project's one review table. It has a row for every finding of
-the plan's design review (R-1 to R-18, in two rounds) and for each of the four
+the plan's design review (R-1 to R-28, in three rounds) and for each of the four
 cases of the second review of the plan (S-1 to S-4, as the plan tags them).
 Each row gives the finding, its failing case in brief, its severity, the fix or
 the reason for none, and what in this project covers it. You can find each failing
@@ -12,17 +12,20 @@ review are described in full below the tables.
 The last column names a make target, a test under ``tests/``, or a row or
 fault of ``signoff/sensor.toml``, which ``signoff run signoff/sensor.toml``
 judges on the extracted netlists. A finding marked open names the later work
-item that will cover it and its row in ``signoff/pending``. A finding marked
-not met names a budget row of ``signoff/pending`` that fails now. Figures in the
-rows are quoted from the guides named beside them, where their commits and
-commands are given.
+item that will cover it and its row in ``signoff/pending``, or says that no
+row names it. A finding marked not met names a budget row of
+``signoff/pending`` that fails now. Figures in the rows are quoted from the
+guides named beside them, where their commits and commands are given.
 
 The first round of the design review gives no severity for each finding. Its
 reviewers reported at most five serious faults each and gathered the lesser
 ones in R-10, so R-1 to R-9 are listed as serious here. The second round marks
 R-13 to R-16 serious and R-17 lesser. R-11, R-12 and R-18 came from
 measurements and carry no severity, and neither do the cases of the second
-review. R-10 and R-17 each hold four lesser findings, which have a row each.
+review. The third round marks R-23 to R-26 serious and R-27 lesser. R-19 to
+R-22 and R-28 came from the project's measurements, pages and decisions and
+carry no severity. R-10 and R-17 each hold four lesser findings, which have a
+row each.
 
 Design review of the plan, first round
 ---------------------------------------
@@ -49,10 +52,19 @@ Design review of the plan, first round
        corrected by S-2.
      - The comparator's lines are met on the extracted netlists by the rows
        comparator_offset, comparator_offset_mc, comparator_kickback and
-       comparator_leak, and by ``make check-offset`` on the schematic. Open:
-       the injection line (``brief:cell/switches``,
-       ``brief:bench/injection``), and the settling and plate-A lines
-       (``brief:bench/settling``, ``brief:bench/plate_a``). The ratio line
+       comparator_leak, and by ``make check-offset`` on the schematic. The
+       settling line is measured by the bench settling of
+       ``signoff/sensor.toml`` (``signoff sim signoff/sensor.toml
+       settling``), within 0.1 % at tt, ss and ff and at 0, 27 and 60 C on
+       the extracted sharing network ("sharing_network: the capacitors and
+       their switches", section "Settling"). No row of
+       ``signoff/sensor.toml`` judges its figure. At VDD 1.62 V, outside the
+       specification, it is not met
+       (``brief:characterisation/sharing_low_supply``). Open: the injection
+       line, which the bench injection misses on the schematic and cannot
+       yet measure on the extracted netlist (injection study,
+       ``brief:bench/injection``, see R-19 and R-28), and the plate-A line
+       (``brief:bench/plate_a``). The ratio line
        is measured by the bench cap_ratio of ``signoff/primitives.toml`` on
        sensor_caps: C_PTAT : 4 C_vBE is off by 0.05 to 0.07 % against 0.1 %
        (docs/cap_array.md, "Ratio error"), while the row cap_ratio itself is
@@ -328,10 +340,176 @@ Design review of the plan, second round
        core", section "Device count") and the comparator at 14. ``make
        bench-speed-devices`` measures an idle MOSFET at 0.70 to 0.83 s a
        conversion and a pnp at 0.20 s ("bench-speed: how long one conversion
-       takes", section "The cost of an idle device"). Open: the sharing
-       network (capacitor-array item) and sensor_frontend (conversion
+       takes", section "The cost of an idle device"). The sharing network
+       extracts to 9 transistors ("sharing_network: the capacitors and their
+       switches", section "Layout"). Open: sensor_frontend (conversion
        item).
        CI within 60 minutes is not met (``brief:budget/conversion_seconds``).
+
+Design review of the plan, third round
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 22 8 22 26
+
+   * - Finding
+     - In brief
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R-19
+     - Charge injection onto VX misses its line, and no sizing closes it.
+     - On the schematic without dummies, SHB cycles leave -0.096 fC (ss,
+       0 C) to -0.393 fC (ff, 60 C) and SHP cycles up to +0.066 fC. S3's
+       turn-off charge lands on C_vBE because S4 opens after it, and S8's
+       reaches VX because S7 is still closed. Full-size plate-A dummies on
+       the share switches doubled the error.
+     - measured, none stated
+     - The switches' sizes, dummies and edge order are chosen by an
+       injection study against the line written in counts (R-27).
+     - The bench injection of ``signoff/sensor.toml`` (``signoff sim
+       signoff/sensor.toml injection --schematic``) gives these figures
+       ("sharing_network: the capacitors and their switches", section
+       "Charge injection"). On the extracted netlist it does not measure
+       injection yet. Open: the injection study, capacitor-array item
+       (``brief:bench/injection``).
+   * - R-20
+     - CMP is a held node and can be left between the logic levels.
+     - CMP is held at VDD - VT when high, and within about 5 uV of the
+       threshold it is left between 0.3 and 1.1 V. An adc_bridge with
+       in_low and in_high apart reads such a level as unknown, and the
+       Verilated model then takes an undefined decision.
+     - from the comparator's page, none stated
+     - The bridge has one threshold (in_low = in_high = 0.6 V), and the bench
+       counts the decisions taken within 0.2 V of it. The plan now describes
+       the comparator as drawn, with no regenerative pair.
+     - The levels are measured on the extracted comparator ("comparator: the
+       sensor's autozeroed comparator", sections "Delay and current" and
+       "Limits"). bench-speed's stand-in reads CMP with one threshold at
+       VDD/2 (``blocks/sensor/benches/speed/standin.sp.j2``). Open: the
+       0.6 V bridge and the count of near-threshold decisions, conversion
+       item (``brief:bench/conversion``, whose row does not name them).
+   * - R-21
+     - The 25 s ceiling held the binding rows back.
+     - With the stand-in at 80.5 s a conversion, the transfer item would
+       never start, so sensitivity and trimmed_error would never be judged.
+     - decision, none stated
+     - The transfer item starts once the extracted conversion time is
+       measured and below the 8-core ceiling (R-26), after a speed item if
+       it is not. The 2-core case stays listed as unmet, and 25 s stays the
+       speed work's target.
+     - No test, because this is a rule of the order of work. The extracted
+       conversion time is not measured yet, because sensor_frontend is not
+       drawn (conversion item, ``brief:cell/sensor_frontend``,
+       ``brief:bench/conversion``). The 2-core case is listed as not met in
+       ``brief:budget/conversion_seconds``, against the 25 s ceiling. The
+       plan names that row ``brief:budget/ci_minutes``, which
+       ``signoff/pending`` does not hold.
+   * - R-22
+     - The simulator's gmin drains a floating VX.
+     - About 0.025 fC a cycle at the default gmin, 0.2 count over a
+       conversion, inside the kickback bench's q0 and any conversion.
+     - measured, none stated
+     - The conversion bench sets gmin so that the leak stays below 0.005 fC
+       a cycle, and shows the count at both settings once.
+     - The injection and settling decks of
+       ``blocks/sensor/benches/sharing/`` set gmin to 1e-15 S for their
+       transients. The kickback deck keeps the default gmin, so its q0
+       holds the leak. q0 gates no row. Open: the conversion bench,
+       conversion item (``brief:bench/conversion``, whose row does not name
+       gmin).
+   * - R-23
+     - A plate-B switch opening first puts its own charge across the
+       capacitor.
+     - With PRE_B 20 ns ahead of PRE, S2's gate overlap puts 0.21 fC on BP at
+       ss, 0 C, and S1, still on, copies about 98 % of it onto AP from E1.
+       That is +1.7 counts in SHP cycles. In SHB cycles S3 copies S4's
+       charge onto AV in the same way.
+     - serious
+     - The reviewer proposed that PRE falls for all precharge switches
+       together, that a half-size plate-A dummy takes back S3's charge, and
+       that the edge order is kept only at the end of a share. Plate B
+       first was measured at +2.58 to +2.75 counts, and the proposed fix was
+       measured and failed (R-28).
+     - The sharing network as drawn has one PRE for all four precharge
+       switches and no dummies (its ports in ``signoff/sensor.toml``). Open:
+       the edge order, injection study (``brief:bench/injection``).
+   * - R-24
+     - The comparator's pfet_01v8_lvt input pair departs from the
+       specification.
+     - The specification asks for two stages on nfet_01v8 and pfet_01v8,
+       and a sentence of the README does not meet it.
+     - serious
+     - A pfet_01v8 pair, with the input capacitance line and the offset rows
+       checked again. At 0.7 uA, gate 0.66 V, ss, 0 C the kit's pfet_01v8
+       needs 0.97 V of VSG at 10 / 0.5 um and 0.65 V at 10 / 0.15 um, so a
+       short pair keeps the tail several hundred mV.
+     - Open. M1 and M2 of the comparator are still pfet_01v8_lvt
+       (``blocks/sensor/comparator.py``, and "comparator: the sensor's
+       autozeroed comparator", section "Circuit"). The redesign is listed as
+       ``brief:cell/comparator_pair``.
+   * - R-25
+     - The check of c1 against the sign of v_X fails a working comparator.
+     - v_X at the end of the shares spreads over about 4 mV, so with 34 to
+       58 uV of offset 0.8 to 1.4 % of cycles (8 to 14 a conversion) lie
+       between zero and the threshold and disagree. Even at 2 uV, 4 runs in 5
+       would fail.
+     - serious
+     - The check applies where \|v_X\| exceeds 0.2 mV, and the rest are
+       counted and reported. A decision one cycle late is still caught,
+       because successive v_X differ by 1.1 to 3.4 mV.
+     - Open: conversion item (``brief:bench/conversion``). Its row names the
+       check of c1 against the sign of v_X (R-13) but not the 0.2 mV bound.
+   * - R-26
+     - The CI table divided all conversions by the cores.
+     - CI runs its stages one after another, and a transfer session is six
+       conversions on one core. At 80 s a conversion 8 cores therefore take
+       58.5 minutes, not 50, and the 8-core ceiling is about 82 to 87 s.
+     - serious
+     - Each stage counts as the larger of its work over the cores and its
+       longest session, the two before-extraction commands run at once, and
+       the transfer item waits for that ceiling, after a speed item if
+       needed.
+     - The plan's section 7 ("Budgets") now counts the stages this way. The
+       Makefile prints each stage's minutes and ``.ci/run`` the core count.
+       Open: ``make before-extraction`` is not built (transfer item, the four
+       ``brief:schematic`` rows), and the extracted conversion time is not
+       measured (conversion item, ``brief:bench/conversion``). CI time is
+       not met (``brief:budget/conversion_seconds``).
+   * - R-27
+     - The count sensitivities of the two phases have the same sense and
+       change with temperature.
+     - a + b must equal the every-cycle figure (11.6 counts per fC), so they
+       cannot have opposite signs. b is 2.7, 3.3 and 4.0 counts per fC at 0,
+       27 and 60 C, so the measured -0.393 fC at ff, 60 C is 1.6 counts.
+     - lesser
+     - The line is \|a q_SHP + b q_SHB\| within 0.35 count, with a and b from
+       the bench's own vbe_v and dvbe_v at each point.
+     - Open: injection study (``brief:bench/injection``). The bench injection
+       still prints the largest charge of its six cases (q_inj_abs_fc) and
+       no vbe_v, dvbe_v, a or b, and ``tests/test_sharing_benches.py`` judges
+       it against 0.03 fC.
+   * - R-28
+     - None of the measured remedies for injection meets the line at every
+       corner.
+     - In counts (a q_SHP + b q_SHB) against 0.35, at ss 0 C, tt 27 C and
+       ff 60 C on the schematic: as drawn +0.29, -0.46, -1.47. S3 at 1.0 um
+       with a 0.42 um dummy on AV +1.00, +0.49, -0.38. Plate B first +2.75,
+       +2.73, +2.58, and with S2 at 0.84 um and a 0.42 um dummy on BP +0.06,
+       -0.25, -0.64. Slower plate-B share edges and a slower PRE fall miss
+       too.
+     - measured, none stated
+     - The plan no longer names the remedy. The injection study chooses it
+       from these rows on (plate-B dummy widths on both plates, edge rates),
+       with the conversion's n_error as the binding judge. It ends with a
+       design that meets the line or with three recorded attempts listed.
+     - Open: injection study (``brief:bench/injection``). The variants were
+       scratch runs of the bench injection. The sharing network is drawn as
+       in the first of them, with every switch at w 0.42 um and no dummies
+       ("sharing_network: the capacitors and their switches", section
+       "Switches").
 
 Second review of the plan
 -------------------------
@@ -369,7 +547,8 @@ Second review of the plan
        measures a whole cycle with the real precharge switches. Dummies on
        the plates A doubled the error and were removed. SHB cycles still
        miss 0.03 fC by 3 to 13 times on the schematic
-       (``brief:bench/injection``, docs/sharing_network.md).
+       (``brief:bench/injection``, docs/sharing_network.md). Open: the
+       injection study (R-19, R-28).
    * - S-3
      - The dummies' inverted phases have no port.
      - The phases made inside the block from VDD cannot swing to the
@@ -402,11 +581,10 @@ The open rows name these items of the plan's order of work.
      - What it builds
      - Its rows in signoff/pending
    * - capacitor-array item
-     - the capacitor array primitive (sensor_caps) and the ratio bench, then
-       the switches and the sharing network, the floorplan and the injection
-       bench
-     - ``primitives:spec:cap_ratio``, ``brief:cell/switches``,
-       ``brief:bench/injection``, ``brief:bench/settling``,
+     - the capacitor array primitive (sensor_caps) and the ratio bench, the
+       switches and the sharing network, the floorplan, the injection and
+       settling benches, then the injection study and the plate-A bench
+     - ``primitives:spec:cap_ratio``, ``brief:bench/injection``,
        ``brief:bench/plate_a``
    * - conversion item
      - the logic through d_cosim, the conversion bench, sensor_frontend laid
@@ -446,7 +624,8 @@ All four cases held for the plan.
 None of the four parts concerned (comparator, switches, logic, ports) was
 built when the cases were checked. Each case's rule was therefore written into
 its part's description in ``signoff/pending`` (a ``brief:`` row), to be built
-and gated with that part. The comparator has been built since.
+and gated with that part. The comparator and the switches (in the sharing
+network) have been built since.
 
 Case 1. Offset and a dead autozero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -495,7 +674,9 @@ the bench), while the front end's dv has the other sign.
 The rule for the switches item is that the dummy arrangement and the
 precharge-switch sizes are chosen by an injection bench over a whole cycle on
 a floating C_X, from before PRE until after sharing, with the real precharge
-switches, at every corner (``brief:cell/switches``, ``brief:bench/injection``).
+switches, at every corner. It was written into the rows
+``brief:cell/switches``, which left ``signoff/pending`` when the sharing network
+was drawn, and ``brief:bench/injection``, which is still open.
 
 Case 3. The dummies' inverted phases have no port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

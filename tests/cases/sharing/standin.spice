@@ -16,9 +16,43 @@ C2 E2 VSS 0.4p
 RPB PB VSS 1Meg
 .ends ptat_core
 
-* network: C_X one 100 um MIM, C_PTAT 4 units, C_vBE 1 unit; switches of 10 kOhm on above 0.9 V, 1e18 Ohm off, no charge
+* C_X: 200 kit units in 10 rows of 20, as sensor_caps draws them (the post script's model takes
+* MIM units of one size only)
+.subckt standin_cx_row VX E1
+XU0 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU1 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU2 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU3 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU4 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU5 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU6 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU7 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU8 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU9 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU10 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU11 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU12 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU13 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU14 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU15 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU16 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU17 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU18 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+XU19 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
+.ends standin_cx_row
+
+* network: C_X 200 units, C_PTAT 4 units, C_vBE 1 unit; switches of 10 kOhm on above 0.9 V, 1e18 Ohm off, no charge
 .subckt sharing_network VX E1 E2 VSS RST PRE SHP SHB
-XCX VX E1 sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XCX0 VX E1 standin_cx_row
+XCX1 VX E1 standin_cx_row
+XCX2 VX E1 standin_cx_row
+XCX3 VX E1 standin_cx_row
+XCX4 VX E1 standin_cx_row
+XCX5 VX E1 standin_cx_row
+XCX6 VX E1 standin_cx_row
+XCX7 VX E1 standin_cx_row
+XCX8 VX E1 standin_cx_row
+XCX9 VX E1 standin_cx_row
 XCP1 AP BP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCP2 AP BP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCP3 AP BP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92

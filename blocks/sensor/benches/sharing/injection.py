@@ -1,11 +1,4 @@
-"""Injection post script: the charge that the switches leave on VX over one cycle
-
-The deck prints the voltages of each case at four moments (run.log). This script reads the
-netlist that signoff simulated ($SIGNOFF_DIR/cells.spice, extracted or schematic), builds a linear
-charge model of the cell's own capacitors (wiring and MIM units, no MOSFET), runs the designed
-cycle on it from the simulated voltages, and takes the injection as the charge on VX that moves
-the designed v_X at the end of the cycle to the simulated one.
-"""
+"""Injection post script"""
 
 import os
 import re

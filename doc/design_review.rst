@@ -372,9 +372,9 @@ Design review of the plan, third round
      - The bench injection of ``signoff/sensor.toml`` (``signoff sim
        signoff/sensor.toml injection --schematic``) gives these figures
        ("sharing_network: the capacitors and their switches", section
-       "Charge injection"). On the extracted netlist it does not measure
-       injection yet. Open: the injection study, capacitor-array item
-       (``brief:bench/injection``).
+       "Charge injection"), and on the extracted netlist too (``signoff sim
+       signoff/sensor.toml injection``), where the line reads -0.84 to -1.40
+       counts. Open: the injection study (``brief:bench/injection``).
    * - R-20
      - CMP is a held node and can be left between the logic levels.
      - CMP is held at VDD - VT when high, and within about 5 uV of the
@@ -487,10 +487,11 @@ Design review of the plan, third round
      - lesser
      - The line is \|a q_SHP + b q_SHB\| within 0.35 count, with a and b from
        the bench's own vbe_v and dvbe_v at each point.
-     - Open: injection study (``brief:bench/injection``). The bench injection
-       still prints the largest charge of its six cases (q_inj_abs_fc) and
-       no vbe_v, dvbe_v, a or b, and ``tests/test_sharing_benches.py`` judges
-       it against 0.03 fC.
+     - The post script of the bench injection prints the line for each sign
+       (line_p_counts, line_n_counts, line_abs_counts) with a and b from the
+       run's own E1 and E1 - E2, and ``tests/test_sharing_benches.py`` checks
+       it against a hand calculation. No row judges the line yet, and it is
+       missed (``brief:bench/injection``).
    * - R-28
      - None of the measured remedies for injection meets the line at every
        corner.

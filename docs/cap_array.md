@@ -41,6 +41,7 @@ otherwise be cut off. A dummy's top plate is tied by a via3 to the shared plate 
 | `shared` | the group that fills the array (default: the largest) |
 | `groups` | the letters you expect, each of which must have a unit |
 | `rename` | new names for ports |
+| `bar_span_um` | (x1, x2) of the other groups' port bars, in um from the first unit's left edge (default: the array's whole width) |
 
 | port | layer | where |
 |---|---|---|
@@ -48,6 +49,12 @@ otherwise be cut off. A dummy's top plate is tied by a via3 to the shared plate 
 | B of the shared group | met3 | the bar merged with the bottom row's plate |
 | A of each other group | met3 | a bar above the array |
 | B of each other group | met3 | a bar below the shared group's bar |
+
+With `bar_span_um` the other groups' bars span only x1 to x2, which must hold every track and
+bottom-plate wire with 1 um of bar beside it. A 0.4 um met3 strip then runs between each two
+neighbouring bars, above the array and below it, and is tied to the shared plate by a met3 leg left
+of the bars. Short, shielded bars keep a floating plate of one group from moving another group's
+plate. The shared group's bus and bar still span the whole array.
 
 Before anything is drawn, `cap_array()` refuses each of these with a ValueError that names the
 parameter:
@@ -57,7 +64,9 @@ parameter:
 - a pattern that breaks the common-centroid rule of `sharebal.primitives.pattern`, which it checks
   on the pattern and on the drawn centres at the array's mean pitch;
 - two groups that need the same channel;
-- a shared unit that straps cannot join to the bus.
+- a shared unit that straps cannot join to the bus;
+- a bar span that is no pair on the grid, leaves no room for the shields' leg inside the array, or
+  leaves out a track or wire.
 
 `cap_unit()` draws one unit as the arrays draw it, alone, with ports A and B. The ratio bench uses
 it as its second reference. The picture of the default is docs/primitives/cap_array.png.
@@ -76,6 +85,10 @@ round it are drawn.
 | AP, BP | C_PTAT top, bottom |
 | AV, BV | C_vBE top, bottom |
 
+Its plate bars span the middle columns, 44 to 92 um from the first unit's edge, where the tracks
+of C_PTAT and C_vBE come out and the sharing network's switches land (see "sharing_network: the
+capacitors and their switches", section "Layout").
+
 sensor_caps passes drc, lvs and pex in both `signoff run signoff/primitives.toml` and `signoff run
 signoff/sensor.toml`.
 
@@ -84,11 +97,12 @@ signoff/sensor.toml`.
 | | um | um2 |
 |---|---|---|
 | units and gaps | 151.24 x 89.16 | 13,485 |
-| bounding box, with the bars and the bus | 151.52 x 99.46 | 15,070 |
+| bounding box, with the bars, their shields and the bus | 151.52 x 100.96 | 15,297 |
 | the plan's estimate (15 x 14 units at a 7.76 um pitch) | | 12,650 |
 
-The bounding box is 19 % over the plan's estimate. The eight wide gaps round the cross add 1.16 um
-each to the pitch, and the five port bars and the bus add 10.3 um of height.
+The bounding box is 21 % over the plan's estimate. The eight wide gaps round the cross add 1.16 um
+each to the pitch, and the four port bars, their two shields, the shared bar and the bus add 11.8
+um of height. The area is from `signoff run signoff/sensor.toml --only drc,lvs,pex` at 11010f8.
 
 ## Ratio error
 
@@ -124,11 +138,13 @@ coefficient. Every group therefore starts
 2.2 to 2.9 % over n C_unit, which is why the row's reason in signoff/pending starts with "tool:".
 `drawn_pct` takes that term out and stands in for the row.
 
-Against the drawn unit, each group of the extracted arrays reads as follows:
+Against the drawn unit, each group of the extracted arrays reads as follows (`signoff sim
+signoff/primitives.toml cap_ratio` at 11010f8, with sensor_caps' short bars; the other figures of
+this section are unchanged by them):
 
 | group | units | tt | ss | ff |
 |---|---|---|---|---|
-| sensor_caps C_X | 200 | +0.48 % | +0.42 % | +0.56 % |
+| sensor_caps C_X | 200 | +0.49 % | +0.43 % | +0.56 % |
 | sensor_caps C_PTAT | 4 | +0.42 % | +0.37 % | +0.48 % |
 | sensor_caps C_vBE | 1 | +0.36 % | +0.31 % | +0.41 % |
 | cap_array X | 18 | +0.70 % | +0.62 % | +0.81 % |
@@ -146,20 +162,21 @@ The landing and plate variants in this section were scratch builds of cap_unit w
 `LANDING_WIDTH` or `RIM` changed, on the tree of f1e0d1f, extracted with `signoff run
 signoff/primitives.toml --only pex`. They are not committed.
 
-For the sensor, the ratio that matters is C_PTAT : 4 C_vBE. It is off by +0.062 % at tt,
-+0.054 % at ss and +0.071 % at ff, within the 0.1 % line of the error budget of recursion_match. Coupling from a
+For the sensor, the ratio that matters is C_PTAT : 4 C_vBE. It is off by +0.06 % at tt,
++0.05 % at ss and +0.07 % at ff (at 11010f8), within the 0.1 % line of the error budget of recursion_match. Coupling from a
 swinging plate B into plate A is small:
 
 | from plate B of | into plate A of | fF |
 |---|---|---|
-| C_PTAT (BP) | VX | 0.444 |
-| C_vBE (BV) | VX | 0.129 |
+| C_PTAT (BP) | VX | 0.213 |
+| C_vBE (BV) | VX | 0.044 |
 | C_vBE (BV) | AP | 0.254 |
 | C_PTAT (BP) | AV | 0.108 |
-| C_X (E1) | AP | 33.45 |
-| C_X (E1) | AV | 9.01 |
+| C_X (E1) | AP | 34.00 |
+| C_X (E1) | AV | 14.15 |
 
-The two couplings from E1 come from the tracks that run over the shared plate. E1 is the
+The two couplings from E1 come from the tracks that run over the shared plate and from the
+shields between the bars. E1 is the
 reference node and does not swing, so they move no charge.
 
 ### Checks of the bench

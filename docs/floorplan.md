@@ -9,13 +9,13 @@ row (15,000 um2). The layout of sensor_frontend itself is not drawn yet.
 
 | block | width x height (um) | area (um2) |
 |---|---|---|
-| sharing_network (sensor_caps and 9 switches) | 160.02 x 118.25 | 18,922 |
+| sharing_network (sensor_caps and 9 switches) | 160.02 x 119.75 | 19,162 |
 | ptat_core | 34.26 x 50.49 | 1,730 |
 | comparator | 41.20 x 19.17 | 790 |
 
-Each area is `signoff run signoff/sensor.toml --only drc,lvs,pex` at commit 0b2f9c8 (the figures
+Each area is `signoff run signoff/sensor.toml --only drc,lvs,pex` at commit 11010f8 (the figures
 CELL.area_um2), and each width and height is the bounding box of the GDS that `python3 -m
-sharebal.build` wrote at that commit.
+sharebal.build` wrote at that commit. ptat_core and the comparator are unchanged since 0b2f9c8.
 
 ## Arrangement
 
@@ -31,16 +31,16 @@ column to the right of it:
 
 | | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| sharing_network | 160.02 | 118.25 | |
+| sharing_network | 160.02 | 119.75 | |
 | channel | 5.0 | | |
-| column (the comparator's width) | 41.20 | 19.17 + 50.49, within 118.25 | |
-| planned bounding box | 206.2 | 118.25 | about 24,400 |
+| column (the comparator's width) | 41.20 | 19.17 + 50.49, within 119.75 | |
+| planned bounding box | 206.2 | 119.75 | about 24,700 |
 
-The planned box is about 81 % of the 30,000 um2 row, which leaves about 5,600 um2 for wiring that
-this estimate leaves out. It is 163 % of the 15,000 um2 stretch row. The capacitor array alone is
-15,070 um2, so the stretch row needs the core and the comparator under the array, and a smaller
+The planned box is about 82 % of the 30,000 um2 row, which leaves about 5,300 um2 for wiring that
+this estimate leaves out. It is 165 % of the 15,000 um2 stretch row. The capacitor array alone is
+15,297 um2, so the stretch row needs the core and the comparator under the array, and a smaller
 array, which is not planned.
 
-The sharing network is 3,850 um2 larger than sensor_caps alone. Most of that is its two rows of
+The sharing network is 3,865 um2 larger than sensor_caps alone. Most of that is its two rows of
 switches with their nine met3 rails, which span the array's whole width. If the area row gets tight,
 you can shorten the rails to the rows' own width and put the comparator's column beside them.

@@ -37,74 +37,157 @@ they were removed (see "Charge injection").
 
 ## Layout
 
-The plate-A switches (S1, S3, S5, S7, S9) sit in a row above the array, between the VX bus
-and the gate rails, so that VX and the plates A stay on the top side. The plate-B switches (S2, S4,
-S6, S8) sit in a row below the array, beside the E1, BP and BV bars. Each switch reaches its nets by
-met2 wires that drop straight onto the bars, and its gate by a met2 wire to its rail. The lower row
-sits left of the array's middle columns, where the array's own met2 wires come down to the B bars.
+The plate-A switches (S1, S5, S9, S7, S3) sit in a row above the array, between the VX bus
+and the gate rails, so that VX and the plates A stay on the top side. The plate-B switches (S2, S6,
+S8, S4) sit in a row below the array, under the BP and BV bars. Each switch reaches its nets by
+met2 wires that drop straight onto the bars, and its gate by a met2 wire to its rail.
 
-The cell's area is 18,922 um2 (`signoff run signoff/sensor.toml --only drc,lvs,pex` at 0b2f9c8,
-which it passes). It extracts to 9 transistors against the device budget of 12 (`make
-check-devices`, where the 209 MiM units are listed but not counted).
+The bars of C_PTAT's and C_vBE's plates (AP, AV above the array, BP, BV below it) span only the
+middle columns (44 to 92 um from the first unit's edge), where the plates' tracks and wires come
+out and the switches land. A met3 strip on E1 runs between AP and AV and between BP and BV. Below
+the bottom row a met3 strip on VSS lies between BV and the gate rails, and PRE's rail is the
+farthest of the three. These shields keep every gate and every other plate off a plate that
+floats (see "Settling"). The extracted couplings that matter are these:
+
+| between | with full-width bars (fF) | as drawn (fF) |
+|---|---|---|
+| PRE and BV | 3.61 | 0.13 |
+| AP and AV | 13.40 | 0.92 |
+| VX and AV | 6.95 | 3.44 |
+| VX and AP | 9.87 | 7.19 |
+| BP and BV | 19.83 | 7.31 |
+
+The cell's area is 19,162 um2 (160.02 x 119.75 um). It extracts to 9 transistors against the device
+budget of 12 (`make check-devices`, where the 209 MiM units are listed but not counted). Both
+figures and the table's right column are from `signoff run signoff/sensor.toml --only
+drc,lvs,pex` at 11010f8, which the cell passes. The left column is the same run at 2af67bc.
 
 ## Charge injection
 
 The bench `injection` (blocks/sensor/benches/sharing/injection.sp) measures the net charge that the
-switches leave on a floating VX over one whole cycle, from before PRE until after the share, with
-v_X at +1 mV (P) and -1 mV (N) before the cycle. ptat_core supplies E1 and E2. The designed charge
-is taken out in two ways:
-- For SHP with the tie, the network's E2 is tied to E1 by a bench source, so C_PTAT is precharged to
-  zero.
-- For SHB, and for SHP with the core's real E2, the designed charge C V(pre) is subtracted, with C
-  measured on the same instance and V(pre) read as PRE falls.
+switches leave on a floating VX over one whole cycle, from before PRE until two ticks after the
+share, with v_X at +1 mV (P) and -1 mV (N) before the cycle. ptat_core supplies E1 and E2. Each
+SHP cycle is run twice. With the tie, the network's E2 is tied to E1 by a bench source, so C_PTAT
+is precharged to zero. With the core's real E2, it is precharged to E1 - E2.
 
-The allowance of the error budget of recursion_match is 0.03 fC a cycle. On the schematic, without
-dummies, the figures are (fC a cycle, `signoff sim signoff/sensor.toml injection --schematic
---at temp=0,27,60` at 0b2f9c8):
+The post script (injection.py) takes out the designed charge with a linear model of the cell's own
+capacitors. It reads the netlist that was simulated (extracted or schematic), flattens it and
+keeps its wiring capacitors and MiM units. Each MiM unit takes the capacitance of one lone kit
+unit, which the deck measures by a small AC run at the run's corner. The MOSFETs are left out, since
+their channel, overlap and gate charge is what the bench measures. The gates are held at 0 V in
+the model, so every charge that they couple in counts as injection or feed-through. The model
+then runs the designed cycle from the simulated voltages before PRE, by charge conservation on each
+floating island:
 
-| corner | T (C) | SHP tie P / N | SHP real E2 P / N | SHB P / N |
-|---|---|---|---|---|
-| tt | 0 | +0.001 / -0.001 | +0.045 / +0.043 | -0.148 / -0.149 |
-| tt | 27 | -0.011 / -0.013 | +0.034 / +0.032 | -0.225 / -0.227 |
-| tt | 60 | -0.015 / -0.017 | +0.028 / +0.025 | -0.316 / -0.318 |
-| ss | 0 | +0.019 / +0.018 | +0.066 / +0.064 | -0.096 / -0.097 |
-| ss | 27 | -0.002 / -0.004 | +0.045 / +0.044 | -0.172 / -0.173 |
-| ss | 60 | -0.013 / -0.015 | +0.037 / +0.035 | -0.258 / -0.259 |
-| ff | 0 | -0.010 / -0.012 | +0.030 / +0.028 | -0.206 / -0.208 |
-| ff | 27 | -0.014 / -0.016 | +0.023 / +0.021 | -0.286 / -0.288 |
-| ff | 60 | -0.017 / -0.019 | +0.013 / +0.010 | -0.391 / -0.393 |
+1. just before PRE falls, AP and AV are on E1, BP on the port's E2, BV on VSS, and VX floats;
+2. just before the share falls, the shared plate A is joined to VX and its plate B is on E1, and
+   the other pair of plates floats;
+3. at the end, VX and every plate float alone.
 
-The SHP cycles come near the allowance, because S1 and S5 are equal and the charge S1 leaves on AP
-as PRE falls is taken back when S5 turns on. The SHB cycles miss it by 3 to 13 times. With one
-switch at a time made ideal (tt, 27 C), S3's turn-off leaves -0.22 to -0.31 fC that nothing
-cancels, because S4 on the other plate turns off after it, and S8's turn-off adds -0.08 to -0.21
-fC. S7 wider (w 0.63 um or 2 fingers) moves SHB positive but spreads it further over the corners,
-and no sizing tried meets 0.03 fC at every corner and temperature. The SHB line needs a change of
-timing or topology (for example S4 opened before S3), which is not made yet.
+E1 and E2 take their simulated voltages at each moment. The injection q is the charge that, put
+on VX alone at the end, moves the designed v_X to the simulated one. The script also prints the
+line of the error budget for each sign, a q(SHP, real E2) + b q(SHB) in counts, with a and b from
+the run's own E1 and E1 - E2. The line is met within 0.35 count, and 0.03 fC a cycle is the same
+line when one charge is left in every cycle. At tt and 27 C, a is 8.5 and b 3.4 counts per fC.
 
-Computed from its size, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island (channel charge
-0.625 fF x 0.264 V = 0.165 fC, and overlap 2 x 0.275 fF/um x 0.42 um x 1.8 V = 0.417 fC), against
--0.72 fC simulated as the difference with and without the dummies. The computed figure leaves out the
-model's bias-dependent overlap.
+The figures below are from `signoff sim signoff/sensor.toml injection [--schematic] --at
+temp=0,27,60` at 11010f8. Charges are in fC a cycle, and the line is in counts.
 
-On the extracted netlist the bench does not measure injection yet. Its capacitance step picks up
-the wiring from the plates A to E1 (34 fF from AP, 13 fF from AV), so it subtracts the wrong designed
-charge and reads 2 to 7 fC. This is listed in signoff/pending.
+| netlist | corner | T (C) | SHP tie P / N | SHP real E2 P / N | SHB P / N | line P / N |
+|---|---|---|---|---|---|---|
+| schematic | tt | 0 | +0.001 / -0.001 | +0.044 / +0.043 | -0.147 / -0.149 | -0.04 / -0.06 |
+| schematic | tt | 27 | -0.011 / -0.013 | +0.033 / +0.031 | -0.223 / -0.225 | -0.48 / -0.50 |
+| schematic | tt | 60 | -0.015 / -0.017 | +0.027 / +0.025 | -0.314 / -0.316 | -1.10 / -1.12 |
+| schematic | ss | 0 | +0.019 / +0.017 | +0.065 / +0.064 | -0.096 / -0.097 | +0.24 / +0.23 |
+| schematic | ss | 27 | -0.002 / -0.004 | +0.045 / +0.043 | -0.171 / -0.173 | -0.18 / -0.19 |
+| schematic | ss | 60 | -0.012 / -0.014 | +0.036 / +0.034 | -0.256 / -0.258 | -0.68 / -0.70 |
+| schematic | ff | 0 | -0.010 / -0.012 | +0.029 / +0.027 | -0.205 / -0.207 | -0.39 / -0.41 |
+| schematic | ff | 27 | -0.014 / -0.016 | +0.023 / +0.021 | -0.284 / -0.286 | -0.90 / -0.93 |
+| schematic | ff | 60 | -0.017 / -0.019 | +0.012 / +0.010 | -0.389 / -0.391 | -1.78 / -1.81 |
+| extracted | tt | 0 | -0.058 / -0.057 | -0.056 / -0.055 | -0.177 / -0.175 | -0.98 / -0.97 |
+| extracted | tt | 27 | -0.064 / -0.062 | -0.057 / -0.056 | -0.192 / -0.191 | -1.14 / -1.12 |
+| extracted | tt | 60 | -0.069 / -0.068 | -0.047 / -0.046 | -0.222 / -0.221 | -1.33 / -1.31 |
+| extracted | ss | 0 | -0.059 / -0.057 | -0.057 / -0.056 | -0.166 / -0.164 | -0.84 / -0.82 |
+| extracted | ss | 27 | -0.064 / -0.063 | -0.061 / -0.059 | -0.176 / -0.174 | -0.97 / -0.96 |
+| extracted | ss | 60 | -0.072 / -0.070 | -0.062 / -0.061 | -0.196 / -0.194 | -1.17 / -1.15 |
+| extracted | ff | 0 | -0.059 / -0.058 | -0.053 / -0.052 | -0.194 / -0.193 | -1.17 / -1.15 |
+| extracted | ff | 27 | -0.064 / -0.063 | -0.046 / -0.045 | -0.219 / -0.218 | -1.31 / -1.30 |
+| extracted | ff | 60 | -0.065 / -0.064 | -0.012 / -0.011 | -0.263 / -0.262 | -1.40 / -1.38 |
+
+The line is missed at every corner on the extracted netlist, by 0.8 to 1.4 counts against 0.35,
+and on the schematic everywhere but ss at 0 and 27 C and tt at 0 C. It stays listed in
+signoff/pending (`brief:bench/injection`). The SHB cycles miss because S3's turn-off charge is not
+cancelled, since S4 on the other plate turns off after it, and S8's turn-off adds more. With one
+switch at a time made ideal (tt, 27 C, an earlier scratch run on the schematic), S3 left -0.22 to
+-0.31 fC and S8 -0.08 to -0.21 fC. S7 wider (w 0.63 um or 2 fingers) moved SHB positive but spread
+it further over the corners, and no sizing tried meets the line at every corner and temperature.
+The switch design that closes it is the injection study's.
+
+On the extracted netlist the SHP cycles read 0.02 to 0.12 fC lower than on the schematic. The
+wiring from the gates to the plates (0.10 to 0.16 fF each, as drawn) is the likely path, but no run
+has separated it. With the plate bars across the whole array (at 2af67bc) the same bench read -0.9
+to -1.3 fC in SHP cycles, about -10 to -12 counts of line. There PRE's fall left BV about 70 mV
+below the model's value at tt and 27 C through 3.6 fF, and AV followed it into the island through
+20 fF of wiring. In a scratch check of that run, with AV and BV held at their
+simulated voltages in the model, shp_p read -0.008 fC instead of -1.18 fC.
+
+### Checks of the bench
+
+- On the schematic, every charge is the one of the earlier method (the bench subtracted C V(pre)
+  with capacitances from an AC step, at 0b2f9c8) divided by (C_X + C_share) / C_X, since q is now
+  the charge on VX alone. Worked out with the earlier formula from the same runs, the two methods
+  differ by 0.002 fC at most (ff, 60 C, SHB N).
+- The model's solver is checked against hand formulas for C_X, C_PTAT and C_vBE alone, and with
+  wiring from VX to VSS and to AP (tests/test_sharing_benches.py). The deck is checked on a stand-in
+  that plants known charges, to 1e-4 fC.
+- Computed from its size, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island
+  (channel charge 0.625 fF x 0.264 V = 0.165 fC, and overlap 2 x 0.275 fF/um x 0.42 um x 1.8 V =
+  0.417 fC), against -0.72 fC simulated as the difference with and without the dummies at
+  0b2f9c8. The computed figure leaves out the model's bias-dependent overlap.
+- The bench starts each cycle from the operating point, where the plates float at voltages set by
+  leakage (for example AP at 0.46 V against E1 at 0.60 V, ff, 27 C), not where a previous cycle
+  left them. The model takes that first precharge step as designed charge.
 
 ## Settling
 
 The bench `settling` (blocks/sensor/benches/sharing/settling.sp) runs one SHP and one SHB cycle
 with the normal phases and with PRE and the share each four times longer, from the same v_X, and
-prints how far v_X ends apart, in % of the designed step of v_X (about 1.1 and 3.0 mV). The line of
-the error budget is 0.1 %.
+prints how far v_X ends apart, in % of the step of v_X (about 1.0 to 1.3 mV in SHP cycles and 2.6
+to 3.4 mV in SHB cycles). The line of the error budget is 0.1 %.
 
-| netlist | SHP (%) | SHB (%) | at |
-|---|---|---|---|
-| schematic | 0.0024 to 0.0040 | 0.0055 to 0.023 | tt, ss, ff at 0, 27 and 60 C |
-| extracted | 0.0055 (ss, 0 C) to 0.90 (ff, 60 C) | 0.0007 to 0.0047 | tt, ss, ff at 0, 27 and 60 C |
+| netlist | corner | 0 C SHP / SHB (%) | 27 C SHP / SHB (%) | 60 C SHP / SHB (%) |
+|---|---|---|---|---|
+| schematic | tt | 0.0035 / 0.0099 | 0.0031 / 0.014 | 0.0028 / 0.019 |
+| schematic | ss | 0.0026 / 0.0055 | 0.0027 / 0.011 | 0.0024 / 0.015 |
+| schematic | ff | 0.0040 / 0.014 | 0.0036 / 0.018 | 0.0032 / 0.023 |
+| extracted | tt | 0.0006 / 0.0016 | 0.0035 / 0.0024 | 0.025 / 0.0008 |
+| extracted | ss | 0.0002 / 0.0030 | 0.0014 / 0.0046 | 0.0068 / 0.0007 |
+| extracted | ff | 0.0034 / 0.0008 | 0.018 / 0.0013 | 0.074 / 0.0009 |
 
 Both were run with `signoff sim signoff/sensor.toml settling [--schematic] --at temp=0,27,60` at
-0b2f9c8. On the extracted netlist the SHP figure grows with temperature (tt: 0.022, 0.099 and 0.39 %
-at 0, 27 and 60 C) and with the length of the phases, so it looks like a drift of VX over the longer
-run rather than settling left over. It is over 0.1 % at 60 C, and its cause is not found yet. At
-the crossings that the specification allows, ss at 0 C reads 0.0055 % and ff at 60 C 0.90 %.
+11010f8. Every figure is within 0.1 %, at the crossings that the specification allows too (ss at
+0 C and ff at 60 C).
+
+The extracted SHP figure grows with temperature because it is not settling but a leak. PRE's fall
+leaves BV, which floats in SHP cycles, a few tens of mV below VSS, and S4 and S8 (gates at 0 V)
+then pull it back by subthreshold current while the cycle runs. C_vBE carries the change to AV,
+which also floats and couples to VX and AP. With the full-width bars of 2af67bc, BV sat 94 mV below
+VSS after PRE at ff, 60 C, AV moved 18 mV over a normal cycle, and the figure was 0.90 % there. As
+drawn, BV sits 22 mV below VSS and the figure is 0.074 %.
+
+Runs outside the specification's corners follow. The first two are scratch runs of the ff, 60 C
+run's deck at e4dd590 (the layout of 11010f8) with the kit's files edited, and they are not
+committed.
+
+| transistors | passives | T (C) | VDD (V) | SHP / SHB (%) |
+|---|---|---|---|---|
+| ss | cap and res low | 0 | 1.8 | 0.0028 / 0.0034 |
+| ff | cap and res high | 60 | 1.8 | 0.058 / 0.0007 |
+| ss | cap and res high | 0 | 1.62 | 3.8 / 0.056 |
+| ff | cap and res low | 60 | 1.62 | 0.077 / 0.0010 |
+
+The two 1.62 V rows are `signoff sim signoff/sensor.toml settling --corner ss --at temp=0 --at
+vdd=1.62` (and `--corner ff --at temp=60`) at e4dd590. At ss, 0 C and 1.62 V, S2 has its gate at 1.62 V and its
+source at E2 (0.705 V), and it leaves BP 1.1 mV from E2 at the end of PRE. The specification holds
+VDD at 1.8 V, so this case is listed in signoff/pending (`brief:characterisation/sharing_low_supply`)
+with the gate booster as its remedy.

@@ -53,17 +53,15 @@ Design review of the plan, first round
      - The comparator's lines are met on the extracted netlists by the rows
        comparator_offset, comparator_offset_mc, comparator_kickback and
        comparator_leak, and by ``make check-offset`` on the schematic. The
-       settling line is measured by the bench settling of
-       ``signoff/sensor.toml`` (``signoff sim signoff/sensor.toml
-       settling``), within 0.1 % at tt, ss and ff and at 0, 27 and 60 C on
-       the extracted sharing network ("sharing_network: the capacitors and
-       their switches", section "Settling"). No row of
-       ``signoff/sensor.toml`` judges its figure. At VDD 1.62 V, outside the
-       specification, it is not met
+       settling line is met on the extracted sharing network by the rows
+       sharing_settling_shp and sharing_settling_shb of
+       ``signoff/sensor.toml`` at tt, ss and ff and at 0, 27 and 60 C
+       ("sharing_network: the capacitors and their switches", section
+       "Settling"). At VDD 1.62 V, outside the specification, it is not met
        (``brief:characterisation/sharing_low_supply``). Open: the injection
-       line, which the bench injection misses on the schematic and cannot
-       yet measure on the extracted netlist (injection study,
-       ``brief:bench/injection``, see R-19 and R-28), and the plate-A line
+       line, which the bench injection misses on the schematic and on the
+       extracted netlist (injection study, ``brief:bench/injection``, see
+       R-19 and R-28), and the plate-A line
        (``brief:bench/plate_a``). The ratio line
        is measured by the bench cap_ratio of ``signoff/primitives.toml`` on
        sensor_caps: C_PTAT : 4 C_vBE is off by 0.05 to 0.07 % against 0.1 %

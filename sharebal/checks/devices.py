@@ -4,6 +4,7 @@ import re
 import sys
 from pathlib import Path
 
+from .. import netlist
 from . import CheckError
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -25,19 +26,11 @@ MULT = re.compile(r"^m=(\d+)$", re.I)
 
 
 def _lines(text):
-    """Logical lines of a SPICE text: comments dropped, '+' continuations joined."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not out:
-                raise CheckError("a continuation line '+' with no line before it")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
+    """Logical lines of a SPICE text, or CheckError."""
+    try:
+        return netlist.logical_lines(text)
+    except ValueError as err:
+        raise CheckError(str(err)) from None
 
 
 def subcircuits(text):

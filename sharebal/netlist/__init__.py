@@ -1,9 +1,4 @@
-"""Schematic netlists from jinja2 templates (one template per primitive and block).
-
-Provides `render(template, **params)`: the template sharebal/netlist/NAME.spice.j2
-(or a path) rendered with StrictUndefined, so a missing parameter fails with a
-message naming it and the template. Schematic text is never read off geometry.
-"""
+"""Schematic netlists"""
 
 from pathlib import Path
 
@@ -32,3 +27,19 @@ def render(template, **params):
         return _env(path.parent).get_template(path.name).render(**params)
     except jinja2.UndefinedError as err:
         raise TemplateError(f"template {path.name}: missing parameter ({err.message})") from None
+
+
+def logical_lines(text):
+    """Logical lines of a SPICE text: comments dropped, '+' continuations joined. Raises ValueError."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise ValueError("a continuation line '+' with no line before it")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sharebal import netlist
 from sharebal.figures import LogError, number, printed
 
 CASES = ("shp_p", "shp_n", "shb_p", "shb_n", "shp_p_e2", "shp_n_e2")
@@ -71,17 +72,11 @@ def spice_number(text, item):
 
 
 def cards(text):
-    """The netlist's cards: comments dropped, continuation lines joined, each split into words."""
-    out = []
-    for row in text.splitlines():
-        row = row.strip()
-        if not row or row.startswith("*"):
-            continue
-        if row.startswith("+") and out:
-            out[-1] += row[1:].split()
-        else:
-            out.append(row.split())
-    return out
+    """The netlist's logical lines, each split into words."""
+    try:
+        return [line.split() for line in netlist.logical_lines(text)]
+    except ValueError as err:
+        raise LogError(f"netlist: {err}") from None
 
 
 def subcircuits(text):

@@ -27,6 +27,9 @@ costs conversion time. `make pictures` redraws the pictures of the primitives in
 `python -m sharebal.build CASE.py` writes one case's GDS and SPICE. `signoff sim signoff/primitives.toml
 cap_ratio` prints the ratio error of each group of the capacitor arrays (docs/cap_array.md). `signoff sim signoff/sensor.toml
 core --at temp=27` prints ptat_core's vBE1, delta-vBE and the currents of Q1 and Q2 at each corner.
+`signoff sim signoff/sensor.toml injection` prints the charge that the sharing network's switches
+leave on VX in each kind of cycle and the error budget's line in counts, and `settling` how far each
+cycle is from settled (docs/sharing_network.md).
 
 ## Tools it needs
 

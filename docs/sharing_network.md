@@ -166,7 +166,10 @@ to 3.4 mV in SHB cycles). The line of the error budget is 0.1 %.
 
 Both were run with `signoff sim signoff/sensor.toml settling [--schematic] --at temp=0,27,60` at
 11010f8. Every figure is within 0.1 %, at the crossings that the specification allows too (ss at
-0 C and ff at 60 C).
+0 C and ff at 60 C). The rows sharing_settling_shp and sharing_settling_shb of signoff/sensor.toml
+hold the extracted figures to 0.1 % in every `signoff run`. signoff notes that the bench's operating
+point converges only by ngspice's transient fallback. The nodes that float there are VX and the
+plates, which the bench's start-up switch and PRE set before the cycle is read.
 
 The extracted SHP figure grows with temperature because it is not settling but a leak. PRE's fall
 leaves BV, which floats in SHP cycles, a few tens of mV below VSS, and S4 and S8 (gates at 0 V)

@@ -140,6 +140,15 @@ simulated voltages in the model, shp_p read -0.008 fC instead of -1.18 fC.
 - The model's solver is checked against hand formulas for C_X, C_PTAT and C_vBE alone, and with
   wiring from VX to VSS and to AP (tests/test_sharing_benches.py). The deck is checked on a stand-in
   that plants known charges, to 1e-4 fC.
+- The charge of one switch as drawn was checked against a second run at tt and 27 C on the
+  schematic. With S3 twice as wide (a scratch edit of that run's netlist at 638eef1), the SHB cycles
+  moved by -0.330 fC, so S3 at w 0.42 um leaves about -0.33 fC on AV. Computed from the kit's model
+  bin for w 0.42 and l 0.5 um (toxe 11.6 nm, so 2.98 fF/um2, cgdo 0.275 fF/um, dlc 0.066 um) and the
+  switch's threshold at its bias (0.935 V, from an operating point with its source on E1 at 0.601
+  V), the channel holds 2.98 fF/um2 x 0.42 um x 0.368 um x 0.264 V = 0.121 fC. The overlap takes
+  0.116 fF x 1.54 V = 0.178 fC as the gate falls from E1 + VT to 0 V after the switch is off. Half
+  the channel and the overlap give -0.24 fC, and all of the channel -0.30 fC, against -0.33 fC
+  simulated. The computed figure leaves out the bias-dependent overlap (cgdl, up to 0.03 fC more).
 - Computed from its size, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island
   (channel charge 0.625 fF x 0.264 V = 0.165 fC, and overlap 2 x 0.275 fF/um x 0.42 um x 1.8 V =
   0.417 fC), against -0.72 fC simulated as the difference with and without the dummies at

@@ -142,9 +142,9 @@ Design review of the plan, first round
        capacitors are budgeted, and a floorplan figure is drawn from the
        capacitor-array item on.
      - sensor_caps is drawn with C_X's units on one bottom plate round C_PTAT
-       and C_vBE. Its bounding box is 15,070 um2 against the 12,650 um2
+       and C_vBE. Its bounding box is 15,297 um2 against the 12,650 um2
        estimate, because the wide gaps round C_PTAT and C_vBE and the port
-       bars take room (docs/cap_array.md, "Area"). The area row waits for
+       bars and their shields take room (docs/cap_array.md, "Area"). The area row waits for
        sensor_frontend
        (``sensor:spec:area``). So far ptat_core takes 1,730 um2 and the
        comparator 790 um2.

@@ -388,7 +388,7 @@ Design review of the plan, third round
        "Limits"). bench-speed's stand-in reads CMP with one threshold at
        VDD/2 (``blocks/sensor/benches/speed/standin.sp.j2``). Open: the
        0.6 V bridge and the count of near-threshold decisions, conversion
-       item (``brief:bench/conversion``, whose row does not name them).
+       item (``brief:bench/conversion``).
    * - R-21
      - The 25 s ceiling held the binding rows back.
      - With the stand-in at 80.5 s a conversion, the transfer item would
@@ -416,8 +416,7 @@ Design review of the plan, third round
        ``blocks/sensor/benches/sharing/`` set gmin to 1e-15 S for their
        transients. The kickback deck keeps the default gmin, so its q0
        holds the leak. q0 gates no row. Open: the conversion bench,
-       conversion item (``brief:bench/conversion``, whose row does not name
-       gmin).
+       conversion item (``brief:bench/conversion``).
    * - R-23
      - A plate-B switch opening first puts its own charge across the
        capacitor.
@@ -458,8 +457,7 @@ Design review of the plan, third round
      - The check applies where \|v_X\| exceeds 0.2 mV, and the rest are
        counted and reported. A decision one cycle late is still caught,
        because successive v_X differ by 1.1 to 3.4 mV.
-     - Open: conversion item (``brief:bench/conversion``). Its row names the
-       check of c1 against the sign of v_X (R-13) but not the 0.2 mV bound.
+     - Open: conversion item (``brief:bench/conversion``).
    * - R-26
      - The CI table divided all conversions by the cores.
      - CI runs its stages one after another, and a transfer session is six

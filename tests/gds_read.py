@@ -28,3 +28,8 @@ def read_back(path, label_layers=(tech.MET1,)):
         return layer_region(ly, top, spec).merged()
 
     return ly, region, {text: at for text, _, at in labels(ly, top, label_layers)}
+
+
+def spot(x_um, y_um):
+    """A 20 nm square region at (x, y) um, to probe which merged shape lies there."""
+    return db.Region(db.Box(tech.dbu(x_um - 0.01), tech.dbu(y_um - 0.01), tech.dbu(x_um + 0.01), tech.dbu(y_um + 0.01)))

@@ -8,7 +8,7 @@ import pytest
 from sharebal import tech
 from sharebal.primitives.cap_array import DEFAULT_ROWS, WIDE_GAP, _landing, cap_array, cap_unit
 from sharebal.primitives.pattern import require_centroid
-from gds_read import read_back
+from gds_read import read_back, spot
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -202,18 +202,13 @@ def test_shields_lie_between_the_bars_and_join_the_shared_plate(sensor, tmp_path
     for low, high in (("AP", "AV"), ("BV", "BP")):
         a, b = sensor.ports[low][1], sensor.ports[high][1]
         assert round(b.y1 - a.y2, 6) == pytest.approx(2 * tech.MET3_SPACE + 0.40), (low, high)
-        strip = met3.interacting(_spot(68.0, (a.y2 + b.y1) / 2))
+        strip = met3.interacting(spot(68.0, (a.y2 + b.y1) / 2))
         assert strip.count() == 1, f"no strip between {low} and {high}"
-        assert not strip.interacting(_spot(e1.x1 + 1.0, e1.cy)).is_empty(), f"the strip between {low} and {high} is off E1"
+        assert not strip.interacting(spot(e1.x1 + 1.0, e1.cy)).is_empty(), f"the strip between {low} and {high} is off E1"
         for port in (low, high):
             bar = sensor.ports[port][1]
-            assert strip.interacting(_spot(bar.cx, bar.cy)).is_empty(), f"the strip touches {port}"
+            assert strip.interacting(spot(bar.cx, bar.cy)).is_empty(), f"the strip touches {port}"
 
-
-def _spot(x, y):
-    """A 20 nm square region at (x, y) um."""
-    import klayout.db as db
-    return db.Region(db.Box(tech.dbu(x - 0.01), tech.dbu(y - 0.01), tech.dbu(x + 0.01), tech.dbu(y + 0.01)))
 
 
 @pytest.mark.parametrize("span, says", [

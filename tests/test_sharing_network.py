@@ -8,7 +8,7 @@ import pytest
 
 from sharebal import tech
 from sharebal.draw import Box
-from gds_read import read_back
+from gds_read import read_back, spot
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,10 +27,6 @@ network = load("sharing_network_case", ROOT / "blocks/sensor/sharing_network.py"
 def block():
     return network.sharing_network()
 
-
-def spot(x, y):
-    """A 20 nm square region at (x, y) um."""
-    return db.Region(db.Box(tech.dbu(x - 0.01), tech.dbu(y - 0.01), tech.dbu(x + 0.01), tech.dbu(y + 0.01)))
 
 
 def test_ports_and_switches(block):

@@ -83,7 +83,7 @@ def flat(case, e1, e2n, v0, plates=None, vx_a=None):
     for moment in ("b", "pre", "sh", "a"):
         v[f"e1_{moment}_{case}_v"], v[f"e2n_{moment}_{case}_v"] = e1, e2n
     for net in ("ap", "bp", "av", "bv"):
-        v[f"{net}_b_{case}_v"] = (plates or {}).get(net, e1)
+        v[f"{net}_b_{case}_v"] = v[f"{net}_a_{case}_v"] = (plates or {}).get(net, e1)
     return v
 
 
@@ -123,9 +123,9 @@ def test_injection_solver_by_hand_on_three_capacitors():
     # Alone at the end VX sees C_X only ((C_ff^-1)[VX, VX] = 1 / 1000 fF: AP-BP and AV-BV float
     # apart), so v_X 1 uV above the design is q = 1000 fF x 1 uV = +0.001 fC.
     nodes, c_ff = model(("VX", "E1", 1000.0), ("AP", "BP", 250.0), ("AV", "BV", 80.0))
-    design, inv = inj.cycle(nodes, c_ff, flat("shp_p_e2", 0.6, 0.66, 1e-3), "shp_p_e2")
+    design, inv, _ = inj.cycle(nodes, c_ff, flat("shp_p_e2", 0.6, 0.66, 1e-3), "shp_p_e2")
     assert design - 0.6 == pytest.approx(-0.0112, abs=1e-12) and inv == pytest.approx(1e-3, rel=1e-9)
-    design, inv = inj.cycle(nodes, c_ff, flat("shb_n", 0.6, 0.66, -1e-3), "shb_n")
+    design, inv, _ = inj.cycle(nodes, c_ff, flat("shb_n", 0.6, 0.66, -1e-3), "shb_n")
     assert design - 0.6 == pytest.approx((-1.0 + 48.0) / 1080, abs=1e-12)
 
     # check q: v_X 1 uV above the design is +0.001 fC, 2 uV below is -0.002 fC
@@ -135,7 +135,7 @@ def test_injection_solver_by_hand_on_three_capacitors():
     assert inj.injection_fc(nodes, c_ff, v, "shb_p") == pytest.approx(-2e-3, abs=1e-9)
 
     # with the tie (E2 = E1) the SHP design is v0 C_X / (C_X + C_P) = 0.8 mV
-    design, _ = inj.cycle(nodes, c_ff, flat("shp_p", 0.6, 0.6, 1e-3), "shp_p")
+    design, _, _ = inj.cycle(nodes, c_ff, flat("shp_p", 0.6, 0.6, 1e-3), "shp_p")
     assert design - 0.6 == pytest.approx(0.8e-3, abs=1e-12)
 
 
@@ -147,7 +147,7 @@ def test_injection_solver_with_wiring_to_vss():
     # (C_ff^-1)[VX, VX] = 1 / 1200 fF.
     nodes, c_ff = model(("VX", "E1", 1000.0), ("VX", "VSS", 200.0), ("AP", "BP", 250.0), ("AV", "BV", 80.0))
     plates = dict(ap=0.1, bp=0.1, av=0.1, bv=0.1)
-    design, inv = inj.cycle(nodes, c_ff, flat("shp_p", 0.6, 0.6, 0.0, plates), "shp_p")
+    design, inv, _ = inj.cycle(nodes, c_ff, flat("shp_p", 0.6, 0.6, 0.0, plates), "shp_p")
     assert design == pytest.approx(0.6, abs=1e-12) and inv == pytest.approx(1 / 1200, rel=1e-9)
 
     # With 10 fF from VX to AP instead (SHB, E2 0.66 V), VX holds 10 fF x 0.5 V = 5 fC before PRE,
@@ -156,9 +156,31 @@ def test_injection_solver_with_wiring_to_vss():
     # and leaves VX's side +50 / 1010 fC of the island's 53 fC: v_X - E1 = (53 - 50 / 1010) / 1080.
     # The pair follows VX at the end too, so (C_ff^-1)[VX, VX] = 1 / 1000 fF.
     nodes, c_ff = model(("VX", "E1", 1000.0), ("VX", "AP", 10.0), ("AP", "BP", 250.0), ("AV", "BV", 80.0))
-    design, inv = inj.cycle(nodes, c_ff, flat("shb_p", 0.6, 0.66, 0.0, plates), "shb_p")
+    design, inv, _ = inj.cycle(nodes, c_ff, flat("shb_p", 0.6, 0.66, 0.0, plates), "shb_p")
     assert design - 0.6 == pytest.approx((53 - 50 / 1010) / 1080, rel=1e-9)
     assert inv == pytest.approx(1e-3, rel=1e-9)
+
+
+def test_injection_counts_vx_charge_not_a_plate_coupled_to_it():
+    print("injection: a plate wired to VX that ends away from the model moves v_X but leaves no charge")
+    # C_X 1000 fF, C_P 250, C_V 80 and 10 fF of wiring from VX to AV; E1 = E2 = 0.6 V, v0 = +1 mV,
+    # plates at E1 before PRE. VX starts with 1000 x 1 mV + 10 x 1 mV = 1.01 fC. In the SHP share AV
+    # and BV float as a pair 0.6 V apart, so AV sits 1 mV below VX, and VX with AP holds
+    # 1000 (V - 0.6) + 250 (V - 0.6) + 10 x 1 mV = 1.01 fC: V - 0.6 = 0.8 mV, and VX's own charge is
+    # 1000 x 0.8 mV + 10 x 1 mV = 0.81 fC. With AV kicked to 0.5 V at the end and VX keeping 0.81 fC,
+    # 1010 VX = 0.81 fC + 600 + 5 fC.
+    nodes, c_ff = model(("VX", "E1", 1000.0), ("VX", "AV", 10.0), ("AP", "BP", 250.0), ("AV", "BV", 80.0))
+    v = flat("shp_p", 0.6, 0.6, 1e-3)
+    _, _, design_fc = inj.cycle(nodes, c_ff, v, "shp_p")
+    assert design_fc == pytest.approx(0.81, abs=1e-9)
+    v["av_a_shp_p_v"], v["vx_a_shp_p_v"] = 0.5, 605.81 / 1010
+    assert inj.injection_fc(nodes, c_ff, v, "shp_p") == pytest.approx(0.0, abs=1e-9)
+
+    # check that 2 uV more on VX is 1010 fF x 2 uV of charge, and a plate moved the other way too
+    v["vx_a_shp_p_v"] = 605.81 / 1010 + 2e-6
+    assert inj.injection_fc(nodes, c_ff, v, "shp_p") == pytest.approx(0.00202, abs=1e-9)
+    v["av_a_shp_p_v"], v["vx_a_shp_p_v"] = 0.7, 607.81 / 1010
+    assert inj.injection_fc(nodes, c_ff, v, "shp_p") == pytest.approx(0.0, abs=1e-9)
 
 
 def test_injection_good_log_hand_checked():

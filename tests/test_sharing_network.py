@@ -29,12 +29,41 @@ def block():
 
 
 
-def test_ports_and_switches(block):
-    print("sharing_network: its eight ports and nine switches in the schematic")
+def test_ports_switches_and_dummies(block):
+    print("sharing_network: its thirteen ports, nine switches and two dummies in the schematic")
     assert sorted(block.ports) == sorted(network.PORTS)
-    switches = [line.split() for line in block.spice().splitlines() if line.startswith("XS")]
-    assert sorted(words[0] for words in switches) == [f"XS{k}" for k in range(1, 10)]
-    assert all(words[4] == "VSS" and "w=0.42" in words and "l=0.5" in words for words in switches)
+    devices = {words[0]: words for words in (line.split() for line in block.spice().splitlines())
+               if words and words[0][:2] in ("XS", "XD")}
+    assert sorted(devices) == sorted([f"XS{k}" for k in range(1, 10)] + ["XD6", "XD8"])
+    assert all(words[4] == "VSS" and "l=0.5" in words for words in devices.values())
+
+    # check the dummies: drain and source on their plate B, gate on the inverse of its switch's phase
+    for dummy, switch in (("XD6", "XS6"), ("XD8", "XS8")):
+        d, g, s = devices[dummy][1:4]
+        assert d == s == devices[switch][1] and g == devices[switch][2] + "N"
+    widths = {name: next(w for w in words if w.startswith("w=")) for name, words in devices.items()}
+    assert (widths["XS6"], widths["XS8"], widths["XS7"], widths["XD6"]) == ("w=0.84", "w=0.84", "w=0.5", "w=0.42")
+
+
+def test_every_plate_b_switch_is_on_a_plate_b_phase():
+    print("sharing_network: S2, S4, S6 and S8 on PRE_B, SHP_B or SHB_B, the plate-A switches on PRE, SHP or SHB")
+    plate_b = {k for k, (d, _, s, *_) in network.DEVICES.items() if {d, s} & {"BP", "BV"}}
+    assert plate_b == {"S2", "S4", "S6", "S8", "D6", "D8"}
+    assert {network.DEVICES[k][1] for k in ("S2", "S4", "S6", "S8")} == {"PRE_B", "SHP_B", "SHB_B"}
+    assert {network.DEVICES[k][1] for k in ("S1", "S3", "S5", "S7")} == {"PRE", "SHP", "SHB"}
+
+
+def test_taps_of_a_row_line_up_whatever_the_width():
+    print("sharing_network: S2 (w 0.42) and S6 (w 0.84) placed in either row have their taps level")
+    from sharebal.block import Block
+    blk = Block("probe", "")
+    for upside_down in (False, True):
+        narrow = network.Switch(blk, "S2", 0.0, 10.0, upside_down)
+        wide = network.Switch(blk, "S6", 5.0, 10.0, upside_down)
+        assert (narrow.tap().y1, narrow.tap().y2) == pytest.approx((wide.tap().y1, wide.tap().y2), abs=1e-6)
+        edge = "y1" if not upside_down else "y2"
+        cells = [getattr(sw.local(sw.shapes["cell"]), edge) for sw in (narrow, wide)]
+        assert cells == pytest.approx([10.0, 10.0], abs=1e-6)
 
 
 def test_bv_shield_sits_between_the_bar_and_the_rails_on_vss(block, tmp_path):

@@ -9,29 +9,34 @@ from sharebal.devices import mos as mosdevice
 from sharebal.draw import Box
 
 HERE = Path(__file__).parent
-PORTS = ("VX", "E1", "E2", "VSS", "RST", "PRE", "SHP", "SHB")
+PORTS = ("VX", "E1", "E2", "VSS", "RST", "PRE", "SHP", "SHB", "PRE_B", "SHP_B", "SHB_B", "SHP_BN", "SHB_BN")
 KIND = "nfet_g5v0d10v5"
 
-# switch: (drain, gate, source, w_um, l_um, nf); every body is on VSS
+# switch or dummy: (drain, gate, source, w_um, l_um, nf); every body is on VSS
 DEVICES = {
-    "S1": ("AP", "PRE", "E1", 0.42, 0.5, 1),
-    "S2": ("E2", "PRE", "BP", 0.42, 0.5, 1),
-    "S3": ("AV", "PRE", "E1", 0.42, 0.5, 1),
-    "S4": ("BV", "PRE", "VSS", 0.42, 0.5, 1),
+    "S1": ("E1", "PRE", "AP", 0.42, 0.5, 1),
+    "S2": ("E2", "PRE_B", "BP", 0.42, 0.5, 1),
+    "S3": ("E1", "PRE", "AV", 0.42, 0.5, 1),
+    "S4": ("BV", "PRE_B", "VSS", 0.42, 0.5, 1),
     "S5": ("VX", "SHP", "AP", 0.42, 0.5, 1),
-    "S6": ("BP", "SHP", "E1", 0.42, 0.5, 1),
-    "S7": ("VX", "SHB", "AV", 0.42, 0.5, 1),
-    "S8": ("BV", "SHB", "E1", 0.42, 0.5, 1),
+    "S6": ("BP", "SHP_B", "E1", 0.84, 0.5, 1),
+    "S7": ("VX", "SHB", "AV", 0.5, 0.5, 1),
+    "S8": ("BV", "SHB_B", "E1", 0.84, 0.5, 1),
     "S9": ("VX", "RST", "E1", 0.42, 0.5, 1),
+    "D6": ("BP", "SHP_BN", "BP", 0.42, 0.5, 1),
+    "D8": ("BV", "SHB_BN", "BV", 0.42, 0.5, 1),
 }
-# No dummies: full-size ones on the plates A (D5 on AP, gate SHPB; D7 on AV, gate SHBB) added
-# about -0.72 fC a cycle on VX at tt, 27 C, twice what they were to cancel (docs/sharing_network.md).
+# Every plate B opens after its plate A, since its phase (PRE_B, SHP_B or SHB_B) falls over 15 ns
+# from the tick where the plate A's phase falls over 2 ns. D6 and D8, on the exact inverses of SHP_B
+# and SHB_B, take back the charge that S6 and S8 leave on their floating plates B. S7 at w 0.5 um
+# balances S3's turn-off charge on AV. The injection study in docs/sharing_network.md chose these.
+
 # the plate-A switches sit above the array, the plate-B switches below it, left to right
-TOP_ROW = ("S1", "S5", "S9", "S7", "S3")
-BOTTOM_ROW = ("S2", "S6", "S8", "S4")
+TOP_ROW = ("S1", "S9", "S5", "S7", "S3")
+BOTTOM_ROW = ("S2", "S6", "D6", "S8", "D8", "S4")
 TOP_GATES = ("PRE", "SHP", "SHB", "RST")
-# PRE's rail farthest from the plate-B bars, since BV floats after PRE falls in SHP cycles
-BOTTOM_GATES = ("SHB", "SHP", "PRE")
+# the plate-B phases, PRE_B's rail farthest from the plate-B bars, since BV floats after it falls
+BOTTOM_GATES = ("SHB_BN", "SHP_BN", "SHB_B", "SHP_B", "PRE_B")
 
 WIRE = 0.40  # um, met2 wires; a via2 with via2.5 round it fits across
 PAD = 0.32  # um, met1 and met2 round one via: via.1a 0.15 + 2 x via.5a 0.085
@@ -40,7 +45,7 @@ DEVICE_GAP = 1.60  # um, between the cells of two devices in a row: two pads, wi
 RAIL = 0.80  # um, met3 rails
 RAIL_GAP = 0.50  # um, between rails (m3.2 0.3)
 ROW_GAP = 0.80  # um, the array's last bar to a row's nearest rail
-RISER_GAP = 2.00  # um, the array's edge to the first riser
+RISER_GAP = 2.00  # um, the array's left edge to the E1 riser
 BOTTOM_X = 1.5  # um, the plate-B bars' left end to the bottom row
 SHIELD = 0.40  # um, the met3 VSS shield between the plate-B bars and the bottom row's rails
 SHIELD_REACH = 3.5  # um, the shield beyond the bars' left end, where it drops onto the tap rail
@@ -63,12 +68,14 @@ class Switch:
     """A placed switch: its geometry in the network's frame and the met2 ends of S, D and G."""
 
     def __init__(self, blk, key, x, y, upside_down):
+        """Place the switch with its tap edge at height y: its lower edge in the upper row, its upper
+        edge in the lower row (upside down), so that every tap of a row lines up whatever the width."""
         d, g, s, w, l, nf = DEVICES[key]
         self.key, self.nets = key, {"D": d, "G": g, "S": s}
         self.shapes = mosdevice.geometry(KIND, w, l, nf)
         device = mosdevice.mos(KIND, w, l, nf)
         cell = self.shapes["cell"]
-        oy = y - cell.y1 if not upside_down else y + cell.y2
+        oy = y - cell.y1 if not upside_down else y + cell.y1
         self.trans = blk.place(device, round(x - cell.x1, 6), round(oy, 6), rot=0, mirror=upside_down)
         self.blk = blk
         self.pads = {}
@@ -140,12 +147,12 @@ def sharing_network(name="sharing_network"):
     gate_rails = {}
     y = round(height + ROW_GAP + 2 * PAD, 6)
     for net in TOP_GATES:
-        gate_rails[net] = Box(e1_top.x1, y, round(right + RISER_GAP + len(BOTTOM_GATES) * (WIRE + RAIL_GAP), 6),
-                              round(y + RAIL, 6))
+        gate_rails[net] = Box(e1_top.x1, y, right, round(y + RAIL, 6))
         y = round(y + RAIL + RAIL_GAP, 6)
 
     # set the bottom rails: the devices below the plate-B bars, then the gate rails and E2
-    low_y = round(bars["BV"].y1 - ROW_GAP - 2 * PAD, 6)
+    narrow = mosdevice.geometry(KIND, 0.42, 0.5, 1)["cell"]
+    low_y = round(bars["BV"].y1 - ROW_GAP - 2 * PAD + narrow.y2 - narrow.y1, 6)
     # keep left of the array's own met2 wires, which come down under its middle columns
     x = round(bars["BV"].x1 + BOTTOM_X, 6)
     bottom = {}
@@ -215,20 +222,11 @@ def sharing_network(name="sharing_network"):
     draw.rect(c, tech.MET3, Box(e1_x[0], bars["E1"].y1, left, bars["E1"].y2))
     _land(c, e1_x, Box(e1_x[0], bars["E1"].y1, e1_x[1], bars["E1"].y2))
 
-    # join the gate rails that both rows use by met2 risers at the right
-    x = round(right + RISER_GAP, 6)
-    for net in BOTTOM_GATES:
-        span = (x, round(x + WIRE, 6))
-        draw.rect(c, tech.MET2, Box(span[0], low_rails[net].y1, span[1], gate_rails[net].y2))
-        _land(c, span, gate_rails[net])
-        _land(c, span, low_rails[net])
-        x = round(x + WIRE + RAIL_GAP, 6)
-
     # add the ports
     blk.add_port("VX", tech.MET4, bars["VX"])
     blk.add_port("E1", tech.MET3, e1_top)
     blk.add_port("E2", tech.MET3, low_rails["E2"])
-    for net, box in list(gate_rails.items()):
+    for net, box in list(gate_rails.items()) + [(n, low_rails[n]) for n in BOTTOM_GATES]:
         blk.add_port(net, tech.MET3, box)
     blk.add_port("VSS", tech.MET1, Box(vss_x, tap_rails[0].y1, round(vss_x + WIRE, 6), tap_rails[0].y2))
     return blk

@@ -42,7 +42,7 @@ XU19 VX E1 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 .ends standin_cx_row
 
 * network: C_X 200 units, C_PTAT 4 units, C_vBE 1 unit; switches of 10 kOhm on above 0.9 V, 1e18 Ohm off, no charge
-.subckt sharing_network VX E1 E2 VSS RST PRE SHP SHB
+.subckt sharing_network VX E1 E2 VSS RST PRE SHP SHB PRE_B SHP_B SHB_B SHP_BN SHB_BN
 XCX0 VX E1 standin_cx_row
 XCX1 VX E1 standin_cx_row
 XCX2 VX E1 standin_cx_row
@@ -59,13 +59,13 @@ XCP3 AP BP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCP4 AP BP sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 XCV AV BV sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
 BS1 AP E1 I = (v(AP) - v(E1)) * (1e-4 / (1 + exp(-(v(PRE) - 0.9) / 0.02)) + 1e-18)
-BS2 BP E2 I = (v(BP) - v(E2)) * (1e-4 / (1 + exp(-(v(PRE) - 0.9) / 0.02)) + 1e-18)
+BS2 BP E2 I = (v(BP) - v(E2)) * (1e-4 / (1 + exp(-(v(PRE_B) - 0.9) / 0.02)) + 1e-18)
 BS3 AV E1 I = (v(AV) - v(E1)) * (1e-4 / (1 + exp(-(v(PRE) - 0.9) / 0.02)) + 1e-18)
-BS4 BV VSS I = (v(BV) - v(VSS)) * (1e-4 / (1 + exp(-(v(PRE) - 0.9) / 0.02)) + 1e-18)
+BS4 BV VSS I = (v(BV) - v(VSS)) * (1e-4 / (1 + exp(-(v(PRE_B) - 0.9) / 0.02)) + 1e-18)
 BS5 VX AP I = (v(VX) - v(AP)) * (1e-4 / (1 + exp(-(v(SHP) - 0.9) / 0.02)) + 1e-18)
-BS6 BP E1 I = (v(BP) - v(E1)) * (1e-4 / (1 + exp(-(v(SHP) - 0.9) / 0.02)) + 1e-18)
+BS6 BP E1 I = (v(BP) - v(E1)) * (1e-4 / (1 + exp(-(v(SHP_B) - 0.9) / 0.02)) + 1e-18)
 BS7 VX AV I = (v(VX) - v(AV)) * (1e-4 / (1 + exp(-(v(SHB) - 0.9) / 0.02)) + 1e-18)
-BS8 BV E1 I = (v(BV) - v(E1)) * (1e-4 / (1 + exp(-(v(SHB) - 0.9) / 0.02)) + 1e-18)
+BS8 BV E1 I = (v(BV) - v(E1)) * (1e-4 / (1 + exp(-(v(SHB_B) - 0.9) / 0.02)) + 1e-18)
 BS9 VX E1 I = (v(VX) - v(E1)) * (1e-4 / (1 + exp(-(v(RST) - 0.9) / 0.02)) + 1e-18)
 
 * hold the floating plates B near E1 at the operating point

@@ -15,13 +15,13 @@ SHP_CASES = ("shp_p", "shp_n", "shp_p_e2", "shp_n_e2")
 
 # voltages the deck prints per case, as <net>_<moment>_<case>_v
 MOMENTS = {"b": ("vx", "e1", "e2n", "ap", "bp", "av", "bv"), "pre": ("e1", "e2n"), "sh": ("e1", "e2n"),
-           "a": ("vx", "e1", "e2n")}
+           "a": ("vx", "e1", "e2n", "ap", "bp", "av", "bv")}
 UNIT = ("c_unit_ff", "unit_w_um", "unit_l_um")
 LINE = re.compile(r"^\s*((?:vx|e1|e2n|ap|bp|av|bv)_(?:b|pre|sh|a)_\w+_v|c_unit_ff|unit_[wl]_um)\s*=\s*(.*?)\s*$")
 
 # the cell's nets: gates and VSS are held at 0 V; the model solves the others
 TOP = "sharing_network"
-GATES = ("PRE", "SHP", "SHB", "RST")
+GATES = ("PRE", "SHP", "SHB", "RST", "PRE_B", "SHP_B", "SHB_B", "SHP_BN", "SHB_BN")
 NETS = ("VX", "E1", "E2", "VSS", "AP", "BP", "AV", "BV") + GATES
 NEEDED = ("VX", "E1", "AP", "BP", "AV", "BV")
 MIM = "SKY130_FD_PR__CAP_MIM_M3_1"
@@ -260,7 +260,8 @@ def settle(c_ff, driven_v, islands, charge_fc):
 
 
 def cycle(nodes, c_ff, v, case):
-    """(designed v_X at the end in V, (C_ff^-1)[VX, VX] in 1/fF) of one case's cycle.
+    """(designed v_X at the end in V, (C_ff^-1)[VX, VX] in 1/fF, designed charge of VX at the end in
+    fC) of one case's cycle.
 
     v: the deck's figures. States, each solved by charge conservation on its floating islands from
     the node charges of the state before: 0 before PRE, every node at its simulated voltage; 1 just
@@ -306,13 +307,22 @@ def cycle(nodes, c_ff, v, case):
     floating = [i for g in states[-1][1] for i in g]
     c_inv = np.linalg.pinv(c_ff[np.ix_(floating, floating)], rcond=RCOND)
     k = floating.index(at["VX"])
-    return volts[at["VX"]], c_inv[k, k]
+    return volts[at["VX"]], c_inv[k, k], q_prev[at["VX"]]
 
 
 def injection_fc(nodes, c_ff, v, case):
-    """q in fC: the charge that, put on VX alone at the end, moves the designed v_X to the simulated one."""
-    design_v, inv_per_ff = cycle(nodes, c_ff, v, case)
-    return (v[f"vx_a_{case}_v"] - design_v) / inv_per_ff
+    """q in fC: the charge of VX's node at the end, from the simulated voltages, less the designed one.
+
+    VX's node charge is what the next share adds to. Its voltage also carries any plate coupled to
+    it that ends away from the model's voltage (a plate B kicked by its dummy's gate), which the next
+    precharge takes back, so v_X alone would count that coupling as injection.
+    """
+    _, _, design_fc = cycle(nodes, c_ff, v, case)
+    held = {n: 0.0 for n in ("VSS",) + GATES}
+    held.update({n.upper(): v[f"{n}_a_{case}_v"] for n in MOMENTS["a"]})
+    held["E2"] = held.pop("E2N")
+    v_end = np.array([held[n] for n in nodes])
+    return (c_ff @ v_end)[nodes.index("VX")] - design_fc
 
 
 def charges(text, netlist):

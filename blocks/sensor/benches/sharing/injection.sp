@@ -1,6 +1,6 @@
 * Injection of the sharing network over one cycle
 .param v0=1m sel_p=1 tie=1 ac_u=0
-.param tick=1.25u tcyc=10u tedge=5n t0=2.5u
+.param tick=1.25u tcyc=10u tedge=5n t0=2.5u tfall_a=2n tfall_b=15n
 .param unit_w=6.92 unit_l=6.92
 .csparam t_before={t0} tick_s={tick} unit_w_um={unit_w} unit_l_um={unit_l}
 * Set gmin to 1e-15 S, because the default 1e-12 S across each drain junction on VX discharges the
@@ -11,7 +11,7 @@
 * bias and reference node from the sensing core
 Vdd VDD 0 {vdd}
 Xcore VDD 0 E1 E2 PB ptat_core
-Xdut VX E1 E2N 0 RST PRE SHP SHB sharing_network
+Xdut VX E1 E2N 0 RST PRE SHP SHB PRE_B SHP_B SHB_B SHP_BN SHB_BN sharing_network
 
 * Tie the network's E2 port to E1 with tie=1, so that C_PTAT is precharged to zero. The source
 * is in series with the core's E2, which keeps the core's own load on E2 when tie=0.
@@ -28,11 +28,19 @@ SINIT VX V0 init 0 sinit
 VU CU 0 DC 0 AC {ac_u}
 XU CU 0 sky130_fd_pr__cap_mim_m3_1 W={unit_w} L={unit_l}
 
-* Phases of one cycle from t0: PRE ticks 1-3, SHP or SHB ticks 5-6, read two ticks later.
+* Phases of one cycle from t0: PRE ticks 1-3, SHP or SHB ticks 5-6, read two ticks later. Every
+* phase rises over tedge. The plate-A phases (PRE, SHP, SHB) fall over tfall_a, and the plate-B
+* phases (PRE_B, SHP_B, SHB_B) and their inverses over tfall_b from the same tick, so that every
+* plate B opens after its plate A.
 VRST RST 0 0
-VPRE PRE 0 PULSE(0 {vdd} {t0} {tedge} {tedge} {3*tick-tedge} {tcyc})
-VSHP SHP 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tedge} {2*tick-tedge} {tcyc})
-VSHB SHB 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tedge} {2*tick-tedge} {tcyc})
+VPRE PRE 0 PULSE(0 {vdd} {t0} {tedge} {tfall_a} {3*tick-tedge} {tcyc})
+VPRE_B PRE_B 0 PULSE(0 {vdd} {t0} {tedge} {tfall_b} {3*tick-tedge} {tcyc})
+VSHP SHP 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tfall_a} {2*tick-tedge} {tcyc})
+VSHP_B SHP_B 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
+VSHP_BN SHP_BN 0 PULSE({vdd} {vdd-vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
+VSHB SHB 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tfall_a} {2*tick-tedge} {tcyc})
+VSHB_B SHB_B 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
+VSHB_BN SHB_BN 0 PULSE({vdd} {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
 
 .control
 set num_threads=1
@@ -57,7 +65,7 @@ alterparam ac_u = 0
 * run one cycle for each phase and sign
 * Print the voltages that the post script's charge model needs, each as <net>_<moment>_<case>_v:
 * b before PRE (vx, e1, e2n, ap, bp, av, bv), pre just before PRE falls (e1, e2n), sh just
-* before the share falls (e1, e2n), a at the end (vx, e1, e2n). e2n is the network's own E2 port,
+* before the share falls (e1, e2n), a at the end (vx, e1, e2n and the plates). e2n is the network's own E2 port,
 * tied to E1 in the shp_p and shp_n cases.
 compose sels values 1 1 0 0 1 1
 compose ties values 1 1 0 0 0 0
@@ -77,7 +85,10 @@ foreach case shp_p shp_n shb_p shb_n shp_p_e2 shp_n_e2
   reset
   option gmin=1e-15
   let t_stop = const.t_after + 0.1u
-  tran 2n $&t_stop 0 10n
+  * Limit the step to 1 ns, because with 10 ns the transient stopped on too small a time step at the
+  * end of the plate-A phases' 2 ns fall (schematic at tt, 60 C and ss, 60 C, extracted at ff, 27 C).
+  * With gear instead it stopped at other points; both agree within 0.005 count of the line there.
+  tran 2n $&t_stop 0 1n
   let const.t_last = vecmax(time)
 
   * print no number for a transient that stopped before the cycle's end
@@ -101,9 +112,13 @@ foreach case shp_p shp_n shb_p shb_n shp_p_e2 shp_n_e2
     let vx_a_{$case}_v = v(VX)[ia]
     let e1_a_{$case}_v = v(E1)[ia]
     let e2n_a_{$case}_v = v(E2N)[ia]
+    let ap_a_{$case}_v = v(xdut.ap)[ia]
+    let bp_a_{$case}_v = v(xdut.bp)[ia]
+    let av_a_{$case}_v = v(xdut.av)[ia]
+    let bv_a_{$case}_v = v(xdut.bv)[ia]
     print vx_b_{$case}_v e1_b_{$case}_v e2n_b_{$case}_v ap_b_{$case}_v bp_b_{$case}_v av_b_{$case}_v bv_b_{$case}_v
     print e1_pre_{$case}_v e2n_pre_{$case}_v e1_sh_{$case}_v e2n_sh_{$case}_v
-    print vx_a_{$case}_v e1_a_{$case}_v e2n_a_{$case}_v
+    print vx_a_{$case}_v e1_a_{$case}_v e2n_a_{$case}_v ap_a_{$case}_v bp_a_{$case}_v av_a_{$case}_v bv_a_{$case}_v
   else
     echo "vx_a_{$case}_v = none (the transient stopped before the cycle's end)"
   end

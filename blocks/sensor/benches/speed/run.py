@@ -582,28 +582,43 @@ def cost_configs():
     return [("base", None, 0)] + [(kind, kind, N_IDLE[kind]) for kind in IDLE_KINDS]
 
 
-def timed_run(run_dir, text, tstop_s, n_cycles, edges=4, delay_s=COSIM_DELAY_S):
-    """One ngspice run of deck text in run_dir; its figures once its phases and shares are checked."""
+def timed_run(run_dir, text, tstop_s, n_cycles, edges=4, delay_s=COSIM_DELAY_S, name="run", judge=True):
+    """One ngspice run of deck text in run_dir, logged to <name>.log; its figures with the process's
+    wall time (wall_s), peak RSS (rss_mb) and phase edges off the grid (phase_errors).
+
+    With judge, a run whose phases or shares are not the plan's fails here.
+    """
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     (run_dir / "rss.sh").write_text(RSS_SCRIPT)
     deck = run_dir / "standin.sp"
     deck.write_text(text)
     vcd = run_dir / PHASES_VCD
-    vcd.unlink(missing_ok=True)
-    log = run_dir / "run.log"
+
+    # clear the last run's phases and memory figures
+    for f in [vcd, *mem_files(run_dir)]:
+        f.unlink(missing_ok=True)
+
+    log = run_dir / f"{name}.log"
     try:
-        run_ngspice(deck, log)
+        wall_s, rss_mb = run_ngspice(deck, log)
         fig = parse_log(log.read_text(), tstop_s)
         if not vcd.exists():
             raise BenchError(f"ngspice wrote no {PHASES_VCD}")
-        errors = phase_errors(vcd.read_text(), tstop_s, edges, delay_s)
-        if errors:
-            raise BenchError(f"{errors} phase edges off the plan's grid (see {vcd})")
-        check_toggling(fig, n_cycles)
+        fig["phase_errors"] = phase_errors(vcd.read_text(), tstop_s, edges, delay_s)
+        if judge:
+            if fig["phase_errors"]:
+                raise BenchError(f"{fig['phase_errors']} phase edges off the plan's grid (see {vcd})")
+            check_toggling(fig, n_cycles)
     except BenchError as err:
         raise BenchError(f"{run_dir.name}: {err}") from None
+    fig["wall_s"], fig["rss_mb"] = wall_s, rss_mb
     return fig
+
+
+def mem_files(run_dir):
+    """The files rss.sh writes in run_dir: after the load, after tran."""
+    return [run_dir / "rss_loaded.txt", run_dir / "rss_ran.txt"]
 
 
 def run_jobs(jobs, processes=COST_PROCESSES):
@@ -809,35 +824,24 @@ def main(argv=None):
             print(cost_report(cost, n_idle, timepoints, commit, args.comparator, args.cycles))
             return 0
         text, counts = render_deck(make_params())
-        (build_dir / ".spiceinit").write_text(SPICEINIT)
-        (build_dir / "rss.sh").write_text(RSS_SCRIPT)
-        deck = build_dir / "standin.sp"
-        deck.write_text(text)
         tstop_s = args.cycles / F_CS_HZ
-        mem_files = [build_dir / "rss_loaded.txt", build_dir / "rss_ran.txt"]
         vcd = build_dir / PHASES_VCD
-        figs, walls, rsss = [], [], []
+        figs = []
         for name in ("run_with_load", "run_without_load"):
-            for f in mem_files + [vcd]:
-                f.unlink(missing_ok=True)
             print(f"bench-speed: {name}", file=sys.stderr, flush=True)
-            wall_s, rss_mb = run_ngspice(deck, build_dir / f"{name}.log")
-            fig = parse_log((build_dir / f"{name}.log").read_text(), tstop_s)
-            if not vcd.exists():
-                raise BenchError(f"ngspice wrote no {PHASES_VCD}")
-            fig["phase_errors"] = phase_errors(vcd.read_text(), tstop_s, args.edges,
-                                               args.cosim_delay_ns * 1e-9)
-            figs.append(fig)
-            walls.append(wall_s)
-            rsss.append(rss_mb)
+            figs.append(timed_run(build_dir, text, tstop_s, args.cycles, args.edges,
+                                  args.cosim_delay_ns * 1e-9, name=name, judge=False))
         fig_a, fig_b = figs
-        if not all(f.exists() for f in mem_files):
+
+        # read the second run's memory figures
+        if not all(f.exists() for f in mem_files(build_dir)):
             raise BenchError("rss.sh wrote no memory figures")
-        fig_b["tran_mem_mb"] = parse_mem(*(f.read_text() for f in mem_files))
+        fig_b["tran_mem_mb"] = parse_mem(*(f.read_text() for f in mem_files(build_dir)))
     except BenchError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    print(report(fig_a, walls[0], rsss[0], fig_b, counts, commit, args.cycles, args.comparator))
+    print(report(fig_a, fig_a["wall_s"], fig_a["rss_mb"], fig_b, counts, commit, args.cycles,
+                 args.comparator))
     # The figures are printed either way; a run whose phases were not the plan's is no benchmark.
     try:
         for fig in figs:

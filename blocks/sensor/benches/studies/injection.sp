@@ -13,7 +13,7 @@ injection: net charge left on VX per cycle by one share switch and its dummies
 * end of the first share phase). The runner (injection.py) rewrites the .lib,
 * .temp and .param lines.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param dummy_vx=0 dummy_a=0 pre_real=0 sh_ideal=0 k_pre=1
 .param vdd=1.8 e1_v=0.62 e2_v=0.56 cx=20p cptat=0.4p

@@ -8,7 +8,7 @@ reset: one RST switch across C_X, from v_X = -vBE
 * on) and v_x_uv_off (v_X at 11 us, after RST's own turn-off injection).
 * The runner (run.py reset) rewrites the .lib and .temp lines.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 0
 .param vdd=1.8 e1_v=0.62 vx0=-0.65 cx=20p
 .param w_rst=1 l_rst=0.5 tedge=10n tcyc=10u

@@ -5,7 +5,7 @@ ron: on-resistance and gate charge of the thick-oxide switch at 0.62 V
 * dqg_fc_w1, the gate charge of the 1 um switch at 1.8 V less that at 0 V
 * (drain and source at 0.62 V). The runner (run.py ron) rewrites .lib and .temp.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 0
 .param vdd=1.8 e1_v=0.62
 VG g 0 {vdd}

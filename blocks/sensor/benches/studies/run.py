@@ -13,6 +13,7 @@ largest step (instead of 1e-5 and 20 ns), the check of the numerics; the counts 
 """
 import argparse
 import concurrent.futures as cf
+import os
 import pathlib
 import re
 import subprocess
@@ -55,10 +56,11 @@ def run(name, corner, temp_c, params, tight=False):
         tmp = pathlib.Path(tmp)
         (tmp / ".spiceinit").write_text(SPICEINIT)
         (tmp / name).write_text(deck(name, corner, temp_c, params, tight))
-        out = subprocess.run(["ngspice", "-b", name], cwd=tmp, capture_output=True, text=True).stdout
+        proc = subprocess.run(["ngspice", "-b", name], cwd=tmp, capture_output=True, text=True)
+    out = proc.stdout
     vals = dict(re.findall(r"^(\w+) = (\S+)$", out, flags=re.M))
     if not vals or "too small" in out:
-        raise SystemExit(f"{name} {corner} {temp_c} {params}: ngspice failed\n{out[-2000:]}")
+        raise SystemExit(f"{name} {corner} {temp_c} {params}: ngspice failed\n{out[-2000:]}{proc.stderr[-2000:]}")
     return {k: float(v) for k, v in vals.items()}
 
 
@@ -75,6 +77,11 @@ def main():
     ap.add_argument("--tight", action="store_true", help="reltol 1e-6, 5 ns largest step")
     ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs")
     args = ap.parse_args()
+
+    # The decks' .lib lines name the kit as $PDK_ROOT, which ngspice expands, so stop early without it.
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set: the decks read the kit's models from $PDK_ROOT/sky130A")
+
     if args.study == "injection":
         runs = parse_runs(args.runs or "tt:27")
         jobs = [(c, t, k) for c, t in runs for k in args.cases.split(",")]

@@ -154,6 +154,25 @@ which are exact inverses, so the switches' charge cancels between the two. q0 is
 the whole node per cycle, the open share switch and C_PTAT included. At 86 fC per 1000 counts it
 moves N_PTAT by 0.26 count.
 
+Most of q0 comes from the simulator and not from the circuit. The bench sets no gmin, and ngspice
+then puts its default of 1e-12 S in parallel with every pn junction. The junctions that VX sees
+drain about 2 pA through it. The table gives q0 from copies of the bench's own decks with a lower
+gmin added to their `.options` line, run with `ngspice -b`. The decks come from `signoff sim
+signoff/sensor.toml kickback --corner tt --at temp=27` (and ss at 0 C, ff at 60 C) at commit
+4ad96c2.
+
+| corner | q0 at gmin 1e-12 S (fC) | 1e-15 S | 1e-18 S | left by the circuit | from gmin |
+|---|---|---|---|---|---|
+| tt, 27 C | -0.0222 | -0.00177 | -0.00175 | -0.00175 | -0.0205 |
+| ss, 0 C | -0.0236 | no operating point | no operating point | about -0.0019 | about -0.0216 |
+| ff, 60 C | -0.0212 | -0.00205 | -0.00203 | -0.00203 | -0.0192 |
+
+q0 falls in proportion to gmin. At ss, 0 C the operating point is not found below 1e-14 S, and
+the circuit's part there is extrapolated from -0.00412 fC at 1e-13 S and -0.00215 fC at 1e-14 S.
+Of the 0.26 count at tt, 27 C, gmin's part is 0.24 count and the circuit's own is 0.02 count. The
+rows comparator_kickback and comparator_leak are read at the default gmin because the lower gmin
+moves c_in by less than 1 % (4.81 fF against 4.77 fF at tt, 27 C) and q_kick by at most 1.2e-6 fC.
+
 A hand estimate of c_in from the extracted netlist agrees within 20 %. M2's gate capacitance in
 saturation is 2/3 x 8.2 fF/um2 x 2 um2 = 10.9 fF, and TL follows CI with gm2 / (gm1 + gm2) =
 17.8 / 22.0 = 0.81 (the schematic's operating point at tt), which leaves 2.1 fF. CI's wiring adds

@@ -58,11 +58,9 @@ Design review of the plan, first round
        ``signoff/sensor.toml`` at tt, ss and ff and at 0, 27 and 60 C
        ("sharing_network: the capacitors and their switches", section
        "Settling"). At VDD 1.62 V, outside the specification, it is not met
-       (``brief:characterisation/sharing_low_supply``). Open: the injection
-       line, which the bench injection misses on the schematic and on the
-       extracted netlist (injection study, ``brief:bench/injection``, see
-       R-19 and R-28), and the plate-A line
-       (``brief:bench/plate_a``). The ratio line
+       (``brief:characterisation/sharing_low_supply``). The injection line
+       is held by the row sharing_injection since the injection study (R-19,
+       R-28). Open: the plate-A line (``brief:bench/plate_a``). The ratio line
        is measured by the bench cap_ratio of ``signoff/primitives.toml`` on
        sensor_caps: C_PTAT : 4 C_vBE is off by 0.05 to 0.07 % against 0.1 %
        (docs/cap_array.md, "Ratio error"), while the row cap_ratio itself is
@@ -88,8 +86,9 @@ Design review of the plan, first round
        rail, but the switches were driven by local 1.8 V thin-oxide drivers,
        and a thin-oxide inverter on 3.6 V neither turns off nor survives.
      - serious
-     - The thick-oxide switch gates (RST, PRE, SHP, SHB) are ports of the
-       block, and the booster configuration holds gate_shifters and
+     - The thick-oxide switch gates (RST, PRE, SHP, SHB, and since the
+       injection study PRE_B, SHP_B, SHB_B, SHP_BN and SHB_BN) are ports of
+       the block, and the booster configuration holds gate_shifters and
        gate_pump.
      - Open: conversion item for the ports (``brief:cell/sensor_frontend``)
        and gate booster item (``brief:cell/gate_shifters``,
@@ -367,12 +366,12 @@ Design review of the plan, third round
      - measured, none stated
      - The switches' sizes, dummies and edge order are chosen by an
        injection study against the line written in counts (R-27).
-     - The bench injection of ``signoff/sensor.toml`` (``signoff sim
-       signoff/sensor.toml injection --schematic``) gives these figures
-       ("sharing_network: the capacitors and their switches", section
-       "Charge injection"), and on the extracted netlist too (``signoff sim
-       signoff/sensor.toml injection``), where the line reads -0.84 to -1.40
-       counts. Open: the injection study (``brief:bench/injection``).
+     - The row sharing_injection of ``signoff/sensor.toml`` holds the line
+       within 0.35 count on the extracted netlist at tt, ss and ff and at 0,
+       27 and 60 C. With the study's design it reads -0.11 to -0.21 count
+       there and -0.14 to +0.13 count on the schematic ("sharing_network: the
+       capacitors and their switches", sections "Charge injection" and
+       "Injection study").
    * - R-20
      - CMP is a held node and can be left between the logic levels.
      - CMP is held at VDD - VT when high, and within about 5 uV of the
@@ -430,9 +429,12 @@ Design review of the plan, third round
        that the edge order is kept only at the end of a share. Plate B
        first was measured at +2.58 to +2.75 counts, and the proposed fix was
        measured and failed (R-28).
-     - The sharing network as drawn has one PRE for all four precharge
-       switches and no dummies (its ports in ``signoff/sensor.toml``). Open:
-       the edge order, injection study (``brief:bench/injection``).
+     - The sharing network opens every plate B after its plate A, at the end
+       of the precharge and of the share (PRE_B, SHP_B and SHB_B fall over 15
+       ns from the tick where PRE, SHP and SHB fall over 2 ns). The study's
+       rows plate_b_first and plate_b_first_d2_d4 (``python3
+       blocks/sensor/benches/studies/switches.py``) keep the measured cases,
+       and the row sharing_injection judges the chosen design.
    * - R-24
      - The comparator's pfet_01v8_lvt input pair departs from the
        specification.
@@ -486,8 +488,9 @@ Design review of the plan, third round
      - The post script of the bench injection prints the line for each sign
        (line_p_counts, line_n_counts, line_abs_counts) with a and b from the
        run's own E1 and E1 - E2, and ``tests/test_sharing_benches.py`` checks
-       it against a hand calculation. No row judges the line yet, and it is
-       missed (``brief:bench/injection``).
+       it against a hand calculation. The row sharing_injection of
+       ``signoff/sensor.toml`` judges the larger of the two signs within 0.35
+       count.
    * - R-28
      - None of the measured remedies for injection meets the line at every
        corner.
@@ -502,11 +505,14 @@ Design review of the plan, third round
        from these rows on (plate-B dummy widths on both plates, edge rates),
        with the conversion's n_error as the binding judge. It ends with a
        design that meets the line or with three recorded attempts listed.
-     - Open: injection study (``brief:bench/injection``). The variants were
-       scratch runs of the bench injection. The sharing network is drawn as
-       in the first of them, with every switch at w 0.42 um and no dummies
-       ("sharing_network: the capacitors and their switches", section
-       "Switches").
+     - The injection study ran these rows and three recorded attempts with
+       ``python3 blocks/sensor/benches/studies/switches.py`` on the bench
+       injection. The third meets the line at every corner and temperature
+       on the schematic (0.14 count at most) and after extraction (0.21
+       count), and is drawn. The row sharing_injection judges it ("sharing_network:
+       the capacitors and their switches", section "Injection study"). The
+       conversion's n_error, the binding judge, is open
+       (``brief:bench/conversion``).
 
 Second review of the plan
 -------------------------
@@ -542,10 +548,9 @@ Second review of the plan
        bench over a whole cycle with the real precharge switches.
      - The injection bench (``signoff sim signoff/sensor.toml injection``)
        measures a whole cycle with the real precharge switches. Dummies on
-       the plates A doubled the error and were removed. SHB cycles still
-       miss 0.03 fC by 3 to 13 times on the schematic
-       (``brief:bench/injection``, docs/sharing_network.md). Open: the
-       injection study (R-19, R-28).
+       the plates A doubled the error and were removed. The injection study
+       put dummies on the plates B instead, and the row sharing_injection
+       holds the line (R-19, R-28).
    * - S-3
      - The dummies' inverted phases have no port.
      - The phases made inside the block from VDD cannot swing to the
@@ -554,8 +559,11 @@ Second review of the plan
      - none stated
      - Ports for the inverted phases, driven by the shifters' complementary
        outputs on the booster, and n_error judged on sensor_boosted too.
-     - Open: conversion item (``brief:cell/sensor_frontend``) and gate
-       booster item (``brief:cell/gate_shifters``, ``brief:bench/boosted``).
+     - The sharing network has ports for the dummies' inverted phases
+       (SHP_BN, SHB_BN) and for the plate-B phases (its ports in
+       ``signoff/sensor.toml``). Open: the front end's own ports
+       (``brief:cell/sensor_frontend``) and the gate booster item
+       (``brief:cell/gate_shifters``, ``brief:bench/boosted``).
    * - S-4
      - RST has no defined length.
      - The plan gives RST no length, and every simulated conversion starts
@@ -581,8 +589,7 @@ The open rows name these items of the plan's order of work.
      - the capacitor array primitive (sensor_caps) and the ratio bench, the
        switches and the sharing network, the floorplan, the injection and
        settling benches, then the injection study and the plate-A bench
-     - ``primitives:spec:cap_ratio``, ``brief:bench/injection``,
-       ``brief:bench/plate_a``
+     - ``primitives:spec:cap_ratio``, ``brief:bench/plate_a``
    * - conversion item
      - the logic through d_cosim, the conversion bench, sensor_frontend laid
        out whole, the fault cvbe_doubled
@@ -673,7 +680,8 @@ precharge-switch sizes are chosen by an injection bench over a whole cycle on
 a floating C_X, from before PRE until after sharing, with the real precharge
 switches, at every corner. It was written into the rows
 ``brief:cell/switches``, which left ``signoff/pending`` when the sharing network
-was drawn, and ``brief:bench/injection``, which is still open.
+was drawn, and ``brief:bench/injection``, which left it when the injection
+study's design met the line (the row sharing_injection).
 
 Case 3. The dummies' inverted phases have no port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

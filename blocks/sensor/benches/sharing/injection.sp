@@ -86,8 +86,9 @@ foreach case shp_p shp_n shb_p shb_n shp_p_e2 shp_n_e2
   option gmin=1e-15
   let t_stop = const.t_after + 0.1u
   * Limit the step to 1 ns, because with 10 ns the transient stopped on too small a time step at the
-  * end of the plate-A phases' 2 ns fall (schematic at tt, 60 C and ss, 60 C, extracted at ff, 27 C).
-  * With gear instead it stopped at other points; both agree within 0.005 count of the line there.
+  * end of the plate-A phases' 2 ns fall (schematic, tt, 60 C). Gear integration with 10 ns stopped
+  * at two other points (schematic, ss, 60 C; extracted, ff, 27 C). Where both ran, they agree
+  * within 0.005 count of the line.
   tran 2n $&t_stop 0 1n
   let const.t_last = vecmax(time)
 

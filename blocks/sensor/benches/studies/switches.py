@@ -1,21 +1,4 @@
-"""Injection study: switch sizes, dummies and edge order of the sharing network, on its schematic.
-
-    python3 switches.py VARIANT [VARIANT ...] [--points tt:27,ss:0,...] [--jobs 8] [--keep DIR]
-    python3 switches.py --list
-
-Each run is the project's injection bench (blocks/sensor/benches/sharing/injection.sp) at one
-corner and temperature, as `signoff sim signoff/sensor.toml injection --schematic` writes it, with
-two edits: the sharing_network subcircuit takes the variant's switches and dummies (and a port for
-each phase it adds), and the phase sources take the variant's edges. The bench's post script
-(injection.py) then reads the run as it reads a signoff run. Prints one markdown row a variant
-and point: the line a q_SHP + b q_SHB in counts for each sign of v_X, and q_SHP (real E2) and
-q_SHB in fC. The base decks are kept in build/study/switches/ and reused.
-
-A phase is written (base, fall_delay_ns, fall_ns, inverted): base PRE rises at t0 and falls three
-ticks later, SHP and SHB rise at t0 + 4 ticks and fall two ticks later; fall_delay_ns moves the
-fall later (a digital delay), fall_ns is the falling edge's time (the rising edge keeps the
-bench's 5 ns), and an inverted phase is the exact inverse of that waveform (a dummy's gate).
-"""
+"""Injection study of the sharing network's switches"""
 import argparse
 import concurrent.futures as cf
 import re
@@ -29,6 +12,10 @@ ROOT = Path(__file__).resolve().parents[4]
 sys.path.insert(0, str(ROOT / "blocks/sensor/benches/sharing"))
 import injection  # noqa: E402  (the bench's own post script)
 
+# Each run is the project's injection bench at one corner and temperature, as `signoff sim
+# signoff/sensor.toml injection --schematic` writes it, with the sharing_network subcircuit and the
+# phase sources replaced by the variant's. The bench's post script then reads it as it reads a
+# signoff run. The base decks are kept in BASE and reused.
 BASE = ROOT / "build/study/switches"
 POINTS = "tt:0,tt:27,tt:60,ss:0,ss:27,ss:60,ff:0,ff:27,ff:60"
 W, L = 0.42, 0.5
@@ -42,6 +29,10 @@ DRAWN = {
 }
 
 
+# A phase is (base, delay_ns, fall_ns, inverted). PRE rises at t0 and falls three ticks later, SHP
+# and SHB rise four ticks after t0 and fall two ticks later. delay_ns moves the fall later (a
+# digital delay), fall_ns is the falling edge's time (the rising edge keeps the bench's 5 ns), and
+# an inverted phase is the exact inverse of its base's waveform (a dummy's gate).
 def variant(changes=None, phases=None, extra_lines=(), **dummies):
     """A variant: the drawn switches with `changes` {switch: (d, g, s, w)}, dummies {name: (node,
     gate, w)} (drain and source on the node), the phases that differ from the bench's {net: (base,
@@ -209,7 +200,9 @@ def run(name, corner, temp_c, keep=None):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="Run injection-study variants of the sharing network on its "
+                                 "schematic and print the line a q_SHP + b q_SHB (counts) for each sign of v_X, "
+                                 "with q_SHP (real E2) and q_SHB in fC, one markdown row a variant and point.")
     ap.add_argument("variants", nargs="*")
     ap.add_argument("--points", default=POINTS, help="corner:temp_c,...")
     ap.add_argument("--jobs", type=int, default=8)
@@ -220,11 +213,19 @@ def main():
         print("\n".join(VARIANTS))
         return 0
     points = [(c, int(t)) for c, t in (p.split(":") for p in args.points.split(","))]
-    for c, t in points:  # make the base decks one at a time, since signoff writes its own folders
+    # make the base decks one at a time, since signoff writes its own folders
+    for c, t in points:
+        print(f"switches: base deck at {c}, {t} C", file=sys.stderr, flush=True)
         base_deck(c, t)
+    jobs = [(n, c, t) for n in args.variants for c, t in points]
+
+    def one(job):
+        result = run(*job, keep=args.keep)
+        print(f"switches: {job[0]} at {job[1]}, {job[2]} C done", file=sys.stderr, flush=True)
+        return result
+
     with cf.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, keep=args.keep),
-                                [(n, c, t) for n in args.variants for c, t in points]))
+        results = list(pool.map(one, jobs))
     print("| variant | corner | T (C) | line v_X +1 mV | line v_X -1 mV | q_SHP (fC) | q_SHB (fC) |")
     print("|---|---|---|---|---|---|---|")
     for name, corner, temp_c, r in results:

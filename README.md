@@ -12,7 +12,7 @@ and charge sharing (after "Low Voltage, Low Power, Compact, High Accuracy, High 
 Temperature Sensor for Deep Sub-micron CMOS systems"), for an SoC group that places it beside hot
 spots. Its cells so far are `ptat_core` (the resistor-less reference, the 1:10 PMOS mirror and the
 Q1/Q2 pnp array), `comparator`, `sensor_caps` (C_X, C_PTAT and C_vBE in one array) and
-`sharing_network` (sensor_caps with its precharge, share and reset switches).
+`sharing_network` (sensor_caps with its precharge, share and reset switches and two dummies).
 
 ## The two commands
 

@@ -9,11 +9,11 @@ row (15,000 um2). The layout of sensor_frontend itself is not drawn yet.
 
 | block | width x height (um) | area (um2) |
 |---|---|---|
-| sharing_network (sensor_caps and 9 switches) | 160.02 x 119.75 | 19,162 |
+| sharing_network (sensor_caps, 9 switches and 2 dummies) | 155.32 x 122.84 | 19,080 |
 | ptat_core | 34.26 x 50.49 | 1,730 |
 | comparator | 41.20 x 19.17 | 790 |
 
-Each area is `signoff run signoff/sensor.toml --only drc,lvs,pex` at commit 11010f8 (the figures
+Each area is `signoff run signoff/sensor.toml --only drc,lvs,pex` at commit 5807388 (the figures
 CELL.area_um2), and each width and height is the bounding box of the GDS that `python3 -m
 sharebal.build` wrote at that commit. ptat_core and the comparator are unchanged since 0b2f9c8.
 
@@ -27,20 +27,20 @@ column to the right of it:
 - ptat_core sits at the bottom, beside the network's E2 rail and the E1 bar, which it drives. PB,
   the core's bias for the comparator's tail, runs up the column.
 - A 5 um channel between the network and the column carries E1, PB, AZ, AZB, LAT, CMP and the
-  supplies.
+  supplies. The network's nine switch phases enter from its left end, where its gate rails start.
 
 | | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| sharing_network | 160.02 | 119.75 | |
+| sharing_network | 155.32 | 122.84 | |
 | channel | 5.0 | | |
-| column (the comparator's width) | 41.20 | 19.17 + 50.49, within 119.75 | |
-| planned bounding box | 206.2 | 119.75 | about 24,700 |
+| column (the comparator's width) | 41.20 | 19.17 + 50.49, within 122.84 | |
+| planned bounding box | 201.5 | 122.84 | about 24,800 |
 
-The planned box is about 82 % of the 30,000 um2 row, which leaves about 5,300 um2 for wiring that
+The planned box is about 83 % of the 30,000 um2 row, which leaves about 5,200 um2 for wiring that
 this estimate leaves out. It is 165 % of the 15,000 um2 stretch row. The capacitor array alone is
 15,297 um2, so the stretch row needs the core and the comparator under the array, and a smaller
 array, which is not planned.
 
-The sharing network is 3,865 um2 larger than sensor_caps alone. Most of that is its two rows of
-switches with their nine met3 rails, which span the array's whole width. If the area row gets tight,
+The sharing network is 3,783 um2 larger than sensor_caps alone. Most of that is its two rows of
+switches with their eleven met3 rails, which span the array's whole width. If the area row gets tight,
 you can shorten the rails to the rows' own width and put the comparator's column beside them.

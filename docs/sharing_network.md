@@ -2,28 +2,35 @@
 
 `sharing_network` holds the front end's capacitor array, `sensor_caps` (C_X 200 units, C_PTAT 4,
 C_vBE 1; see docs/cap_array.md), and the thick-oxide switches that precharge and share C_PTAT and
-C_vBE and reset C_X. Every switch is an nfet_g5v0d10v5 of w 0.42 um and l 0.5 um, the least the
-kit's thick-oxide models take, with its body on VSS. The gates are driven straight from the ports,
-so 1.8 V logic drives them in the sensor's rows and the gate booster can drive them later.
+C_vBE and reset C_X. Every switch is an nfet_g5v0d10v5 of l 0.5 um with its body on VSS. The gates
+are driven straight from the ports, so 1.8 V logic drives them in the sensor's rows and the gate
+booster can drive them later.
+
+Every plate B has its own phases, so that it opens after its plate A at the end of a precharge and
+at the end of a share. The plate-A phases fall over 2 ns, and the plate-B phases fall over 15 ns
+from the same tick. Two dummies on the plates B, gated by the exact inverses of the plate-B share
+phases, take back the charge that S6 and S8 leave there. The injection study below chose these.
 
 ## Switches
 
-| switch | between | gate | phase |
-|---|---|---|---|
-| S1 | AP and E1 | PRE | precharge C_PTAT's top plate |
-| S2 | BP and E2 | PRE | precharge C_PTAT's bottom plate |
-| S3 | AV and E1 | PRE | precharge C_vBE's top plate |
-| S4 | BV and VSS | PRE | precharge C_vBE's bottom plate |
-| S5 | AP and VX | SHP | share C_PTAT |
-| S6 | BP and E1 | SHP | share C_PTAT |
-| S7 | AV and VX | SHB | share C_vBE |
-| S8 | BV and E1 | SHB | share C_vBE |
-| S9 | VX and E1 | RST | reset C_X |
+| device | between | gate | w (um) | job |
+|---|---|---|---|---|
+| S1 | AP and E1 | PRE | 0.42 | precharge C_PTAT's top plate |
+| S2 | BP and E2 | PRE_B | 0.42 | precharge C_PTAT's bottom plate |
+| S3 | AV and E1 | PRE | 0.42 | precharge C_vBE's top plate |
+| S4 | BV and VSS | PRE_B | 0.42 | precharge C_vBE's bottom plate |
+| S5 | AP and VX | SHP | 0.42 | share C_PTAT |
+| S6 | BP and E1 | SHP_B | 0.84 | share C_PTAT |
+| S7 | AV and VX | SHB | 0.50 | share C_vBE |
+| S8 | BV and E1 | SHB_B | 0.84 | share C_vBE |
+| S9 | VX and E1 | RST | 0.42 | reset C_X |
+| D6 | BP (drain and source) | SHP_BN | 0.42 | dummy of S6 |
+| D8 | BV (drain and source) | SHB_BN | 0.42 | dummy of S8 |
 
-AP, BP, AV and BV are C_PTAT's and C_vBE's plates (A on top). There are no dummies. Full-size
-dummies on the plates A (w 0.42 um, gates on the inverted share phases) were drawn first, but they
-added about -0.72 fC a cycle on VX at tt and 27 C, twice the charge they were meant to cancel, so
-they were removed (see "Charge injection").
+AP, BP, AV and BV are C_PTAT's and C_vBE's plates (A on top). S7 is wider than S3 so that its
+charge balances S3's turn-off charge on AV. There are no dummies on the plates A or on VX: full-size
+ones on the plates A (gates on the inverted share phases) were drawn once and added about -0.72 fC
+a cycle on VX at tt and 27 C, twice the charge they were meant to cancel.
 
 ## Ports
 
@@ -33,42 +40,73 @@ they were removed (see "Charge injection").
 | E1 | met3 | the rail above the bus, joined to the array's E1 bar by a met2 riser at the left |
 | E2 | met3 | the lowest rail below the array |
 | VSS | met1 | the upper row's tap rail, joined to the lower row's by a met2 riser at the left |
-| RST, PRE, SHP, SHB | met3 | the rails above the upper row; PRE, SHP and SHB are repeated below the lower row through met2 risers at the right |
+| RST, PRE, SHP, SHB | met3 | the rails above the upper row |
+| PRE_B, SHP_B, SHB_B, SHP_BN, SHB_BN | met3 | the rails below the lower row, PRE_B's the farthest from the array |
+
+## Phases at the ports
+
+The logic must make these phases (one tick is 1.25 us, ticks 0 to 7 a cycle). Every phase rises
+over about 5 ns.
+
+| port | high in ticks | falls | fall time |
+|---|---|---|---|
+| RST | whole cycles at the start of a conversion | once a conversion | any |
+| PRE | 1 to 3 | at the start of tick 4 | 2 ns |
+| PRE_B | 1 to 3 | at the start of tick 4, with PRE | 15 ns |
+| SHP, SHB | 5 and 6, SHP when c1 = 1, SHB when c1 = 0 | at the start of tick 7 | 2 ns |
+| SHP_B, SHB_B | as SHP and SHB | at the start of tick 7, with SHP and SHB | 15 ns |
+| SHP_BN, SHB_BN | the exact inverses of SHP_B and SHB_B | rise as SHP_B and SHB_B fall | 15 ns |
+
+The plate-B phases start to fall at the same instant as the plate-A phases, not later: the slower
+edge alone puts each plate B's switch off 0.8 to 3.5 ns after its plate A's (see "Injection
+study"). The study held the line with the plate-B fall anywhere from 10 to 20 ns, and with the
+plate-A fall at 2 ns. At 3 ns the line reaches -0.34 count at ff and 60 C, so the plate-A fall time
+is the edge that the logic's drivers must hold. In d_cosim the fall times are the t_fall of each
+phase's dac_bridge.
 
 ## Layout
 
-The plate-A switches (S1, S5, S9, S7, S3) sit in a row above the array, between the VX bus
-and the gate rails, so that VX and the plates A stay on the top side. The plate-B switches (S2, S6,
-S8, S4) sit in a row below the array, under the BP and BV bars. Each switch reaches its nets by
-met2 wires that drop straight onto the bars, and its gate by a met2 wire to its rail.
+The plate-A switches (S1, S9, S5, S7, S3, left to right) sit in a row above the array, between
+the VX bus and the gate rails, so that VX and the plates A stay on the top side. Every plate-A
+switch has its plate A on the side of its gate pad, so that PRE and the share phases couple about
+equally onto each plate A and their charges cancel. The plate-B switches and dummies (S2, S6, D6,
+S8, D8, S4) sit in a row below the array, under the BP and BV bars, with their taps in line
+whatever their width. Each device reaches its nets by met2 wires that drop straight onto the bars,
+and its gate by a met2 wire to its rail.
 
 The bars of C_PTAT's and C_vBE's plates (AP, AV above the array, BP, BV below it) span only the
 middle columns (44 to 92 um from the first unit's edge), where the plates' tracks and wires come
 out and the switches land. A met3 strip on E1 runs between AP and AV and between BP and BV. Below
-the bottom row a met3 strip on VSS lies between BV and the gate rails, and PRE's rail is the
-farthest of the three. These shields keep every gate and every other plate off a plate that
-floats (see "Settling"). The extracted couplings that matter are these:
+the bottom row a met3 strip on VSS lies between BV and the gate rails. The extracted couplings that
+matter are these:
 
-| between | with full-width bars (fF) | as drawn (fF) |
+| between | fF | why it matters |
 |---|---|---|
-| PRE and BV | 3.61 | 0.13 |
-| AP and AV | 13.40 | 0.92 |
-| VX and AV | 6.95 | 3.44 |
-| VX and AP | 9.87 | 7.19 |
-| BP and BV | 19.83 | 7.31 |
+| AP and PRE | 0.115 | PRE's fall after S1 is off leaves charge on AP |
+| AP and SHP | 0.107 | SHP's rise before S5 is on gives it back |
+| AV and PRE | 0.115 | as AP and PRE, on AV |
+| AV and SHB | 0.102 | as AP and SHP, on AV |
+| VX and AP | 7.56 | wiring in parallel with C_PTAT in SHP cycles |
+| VX and AV | 3.73 | wiring in parallel with C_vBE in SHB cycles |
+| AP and AV | 0.99 | between the two plates A |
+| BP and BV | 7.54 | between the two plates B |
+| BV and SHB_BN | 0.28 | D8's gate wire, on a plate that floats when it rises |
 
-The cell's area is 19,162 um2 (160.02 x 119.75 um). It extracts to 9 transistors against the device
-budget of 12 (`make check-devices`, where the 209 MiM units are listed but not counted). Both
-figures and the table's right column are from `signoff run signoff/sensor.toml --only
-drc,lvs,pex` at 11010f8, which the cell passes. The left column is the same run at 2af67bc.
+The cell's area is 19,080 um2 (155.32 x 122.84 um). It extracts to 11 transistors against the
+device budget of 12 (`make check-devices`, where the 209 MiM units are listed but not counted). The
+area, the couplings and the device count are from `signoff run signoff/sensor.toml --only
+drc,lvs,pex` at 5807388, which the cell passes.
 
 ## Charge injection
 
 The bench `injection` (blocks/sensor/benches/sharing/injection.sp) measures the net charge that the
 switches leave on a floating VX over one whole cycle, from before PRE until two ticks after the
-share, with v_X at +1 mV (P) and -1 mV (N) before the cycle. ptat_core supplies E1 and E2. Each
-SHP cycle is run twice. With the tie, the network's E2 is tied to E1 by a bench source, so C_PTAT
-is precharged to zero. With the core's real E2, it is precharged to E1 - E2.
+share, with v_X at +1 mV (P) and -1 mV (N) before the cycle. ptat_core supplies E1 and E2, and the
+phases have the edges of "Phases at the ports". Each SHP cycle is run twice. With the tie, the
+network's E2 is tied to E1 by a bench source, so C_PTAT is precharged to zero. With the core's real
+E2, it is precharged to E1 - E2. The transient's step is held to 1 ns, because with 10 ns it
+stopped on too small a time step at the end of a 2 ns fall (schematic, tt, 60 C), and gear
+integration stopped at two other points.
 
 The post script (injection.py) takes out the designed charge with a linear model of the cell's own
 capacitors. It reads the netlist that was simulated (extracted or schematic), flattens it and
@@ -84,122 +122,234 @@ floating island:
    the other pair of plates floats;
 3. at the end, VX and every plate float alone.
 
-E1 and E2 take their simulated voltages at each moment. The injection q is the charge that, put
-on VX alone at the end, moves the designed v_X to the simulated one. The script also prints the
-line of the error budget for each sign, a q(SHP, real E2) + b q(SHB) in counts, with a and b from
-the run's own E1 and E1 - E2. The line is met within 0.35 count, and 0.03 fC a cycle is the same
-line when one charge is left in every cycle. At tt and 27 C, a is 8.5 and b 3.4 counts per fC.
+E1 and E2 take their simulated voltages at each moment. The injection q is VX's node charge at the
+end, computed from the simulated voltages of VX, E1, E2 and the four plates, less the designed
+charge. The node charge is what the next share adds to. VX's voltage alone would also carry a plate
+wired to VX that ends away from the model's voltage (a plate B kicked by its dummy's gate, which
+moves its plate A), and the next precharge takes that back. On the schematic, where no wiring joins
+VX to a plate, the two readings are the same.
 
-The figures below are from `signoff sim signoff/sensor.toml injection [--schematic] --at
-temp=0,27,60` at 11010f8. Charges are in fC a cycle, and the line is in counts.
+The script also prints the line of the error budget for each sign, a q(SHP, real E2) + b q(SHB) in
+counts, with a and b from the run's own E1 and E1 - E2. The line is met within 0.35 count, and
+0.03 fC a cycle is the same line when one charge is left in every cycle. At tt and 27 C, a is 8.5
+and b 3.4 counts per fC. The row sharing_injection of signoff/sensor.toml holds the larger of the
+two signs to 0.35 count in every `signoff run`.
+
+The figures below are from `signoff sim signoff/sensor.toml injection [--schematic] --corner C
+--at temp=0,27,60` at 5807388. Charges are in fC a cycle, and the line is in counts.
 
 | netlist | corner | T (C) | SHP tie P / N | SHP real E2 P / N | SHB P / N | line P / N |
 |---|---|---|---|---|---|---|
-| schematic | tt | 0 | +0.001 / -0.001 | +0.044 / +0.043 | -0.147 / -0.149 | -0.04 / -0.06 |
-| schematic | tt | 27 | -0.011 / -0.013 | +0.033 / +0.031 | -0.223 / -0.225 | -0.48 / -0.50 |
-| schematic | tt | 60 | -0.015 / -0.017 | +0.027 / +0.025 | -0.314 / -0.316 | -1.10 / -1.12 |
-| schematic | ss | 0 | +0.019 / +0.017 | +0.065 / +0.064 | -0.096 / -0.097 | +0.24 / +0.23 |
-| schematic | ss | 27 | -0.002 / -0.004 | +0.045 / +0.043 | -0.171 / -0.173 | -0.18 / -0.19 |
-| schematic | ss | 60 | -0.012 / -0.014 | +0.036 / +0.034 | -0.256 / -0.258 | -0.68 / -0.70 |
-| schematic | ff | 0 | -0.010 / -0.012 | +0.029 / +0.027 | -0.205 / -0.207 | -0.39 / -0.41 |
-| schematic | ff | 27 | -0.014 / -0.016 | +0.023 / +0.021 | -0.284 / -0.286 | -0.90 / -0.93 |
-| schematic | ff | 60 | -0.017 / -0.019 | +0.012 / +0.010 | -0.389 / -0.391 | -1.78 / -1.81 |
-| extracted | tt | 0 | -0.058 / -0.057 | -0.056 / -0.055 | -0.177 / -0.175 | -0.98 / -0.97 |
-| extracted | tt | 27 | -0.064 / -0.062 | -0.057 / -0.056 | -0.192 / -0.191 | -1.14 / -1.12 |
-| extracted | tt | 60 | -0.069 / -0.068 | -0.047 / -0.046 | -0.222 / -0.221 | -1.33 / -1.31 |
-| extracted | ss | 0 | -0.059 / -0.057 | -0.057 / -0.056 | -0.166 / -0.164 | -0.84 / -0.82 |
-| extracted | ss | 27 | -0.064 / -0.063 | -0.061 / -0.059 | -0.176 / -0.174 | -0.97 / -0.96 |
-| extracted | ss | 60 | -0.072 / -0.070 | -0.062 / -0.061 | -0.196 / -0.194 | -1.17 / -1.15 |
-| extracted | ff | 0 | -0.059 / -0.058 | -0.053 / -0.052 | -0.194 / -0.193 | -1.17 / -1.15 |
-| extracted | ff | 27 | -0.064 / -0.063 | -0.046 / -0.045 | -0.219 / -0.218 | -1.31 / -1.30 |
-| extracted | ff | 60 | -0.065 / -0.064 | -0.012 / -0.011 | -0.263 / -0.262 | -1.40 / -1.38 |
+| schematic | tt | 0 | -0.007 / -0.006 | -0.004 / -0.003 | +0.042 / +0.042 | +0.09 / +0.10 |
+| schematic | tt | 27 | -0.003 / -0.002 | -0.003 / -0.002 | +0.036 / +0.036 | +0.10 / +0.11 |
+| schematic | tt | 60 | +0.002 / +0.002 | -0.006 / -0.006 | +0.025 / +0.026 | +0.05 / +0.06 |
+| schematic | ss | 0 | -0.008 / -0.008 | -0.006 / -0.005 | +0.044 / +0.045 | +0.07 / +0.08 |
+| schematic | ss | 27 | -0.005 / -0.004 | -0.002 / -0.001 | +0.041 / +0.042 | +0.11 / +0.12 |
+| schematic | ss | 60 | -0.000 / +0.000 | -0.001 / -0.000 | +0.035 / +0.036 | +0.12 / +0.13 |
+| schematic | ff | 0 | -0.005 / -0.004 | -0.005 / -0.004 | +0.036 / +0.037 | +0.07 / +0.08 |
+| schematic | ff | 27 | -0.001 / -0.000 | -0.009 / -0.008 | +0.025 / +0.026 | +0.01 / +0.02 |
+| schematic | ff | 60 | +0.003 / +0.004 | -0.019 / -0.018 | +0.007 / +0.008 | -0.14 / -0.13 |
+| extracted | tt | 0 | -0.028 / -0.026 | -0.026 / -0.025 | +0.015 / +0.017 | -0.18 / -0.16 |
+| extracted | tt | 27 | -0.029 / -0.027 | -0.027 / -0.024 | +0.017 / +0.019 | -0.17 / -0.14 |
+| extracted | tt | 60 | -0.031 / -0.030 | -0.027 / -0.025 | +0.016 / +0.018 | -0.16 / -0.13 |
+| extracted | ss | 0 | -0.028 / -0.025 | -0.025 / -0.024 | +0.012 / +0.013 | -0.16 / -0.15 |
+| extracted | ss | 27 | -0.028 / -0.027 | -0.025 / -0.023 | +0.015 / +0.017 | -0.14 / -0.12 |
+| extracted | ss | 60 | -0.029 / -0.028 | -0.026 / -0.024 | +0.017 / +0.019 | -0.13 / -0.11 |
+| extracted | ff | 0 | -0.030 / -0.028 | -0.027 / -0.026 | +0.018 / +0.019 | -0.21 / -0.19 |
+| extracted | ff | 27 | -0.031 / -0.030 | -0.028 / -0.026 | +0.017 / +0.019 | -0.20 / -0.18 |
+| extracted | ff | 60 | -0.033 / -0.031 | -0.028 / -0.026 | +0.013 / +0.015 | -0.20 / -0.18 |
 
-The line is missed at every corner on the extracted netlist, by 0.8 to 1.4 counts against 0.35,
-and on the schematic everywhere but ss at 0 and 27 C and tt at 0 C. It stays listed in
-signoff/pending (`brief:bench/injection`). The SHB cycles miss because S3's turn-off charge is not
-cancelled, since S4 on the other plate turns off after it, and S8's turn-off adds more. With one
-switch at a time made ideal (tt, 27 C, an earlier scratch run on the schematic), S3 left -0.22 to
--0.31 fC and S8 -0.08 to -0.21 fC. S7 wider (w 0.63 um or 2 fingers) moved SHB positive but spread
-it further over the corners, and no sizing tried meets the line at every corner and temperature.
-The switch design that closes it is the injection study's.
+The line is met at every corner and temperature on both netlists, by at least 0.14 count on the
+extracted netlist (ff, 0 C) and 0.21 count on the schematic (ff, 60 C). The extracted SHP cycles
+read about 0.02 fC lower than the schematic's, because AP's wiring couples 0.008 fF more to PRE than
+to SHP, and the extracted SHB cycles about 0.02 fC lower for the same reason on AV.
 
-On the extracted netlist the SHP cycles read 0.02 to 0.12 fC lower than on the schematic. The
-wiring from the gates to the plates (0.10 to 0.16 fF each, as drawn) is the likely path, but no run
-has separated it. With the plate bars across the whole array (at 2af67bc) the same bench read -0.9
-to -1.3 fC in SHP cycles, about -10 to -12 counts of line. There PRE's fall left BV about 70 mV
-below the model's value at tt and 27 C through 3.6 fF, and AV followed it into the island through
-20 fF of wiring. In a scratch check of that run, with AV and BV held at their
-simulated voltages in the model, shp_p read -0.008 fC instead of -1.18 fC.
+Runs outside the specification's corners follow, on the extracted netlist at 5807388. The first two
+are scratch edits of the ss, 0 C and ff, 60 C runs' decks with the kit's passive corner files
+swapped, and they are not committed.
+
+| transistors | passives | T (C) | VDD (V) | SHP real E2 P (fC) | SHB P (fC) | line P / N |
+|---|---|---|---|---|---|---|
+| ss | cap and res low | 0 | 1.8 | -0.026 | +0.012 | -0.22 / -0.20 |
+| ff | cap and res high | 60 | 1.8 | -0.026 | +0.014 | -0.14 / -0.12 |
+| ss | cap and res high | 0 | 1.62 | +0.984 | -0.033 | +7.30 / +6.31 |
+| ff | cap and res low | 60 | 1.62 | -0.024 | +0.017 | -0.14 / -0.12 |
+
+The two 1.62 V rows are `signoff sim signoff/sensor.toml injection --corner ss --at temp=0 --at
+vdd=1.62` (and `--corner ff --at temp=60`). At ss, 0 C and 1.62 V, S2 does not bring BP to E2
+within PRE (see "Settling"), and the bench counts the difference as charge. The specification holds
+VDD at 1.8 V, and this case is listed with the settling one
+(`brief:characterisation/sharing_low_supply`).
 
 ### Checks of the bench
 
 - On the schematic, every charge is the one of the earlier method (the bench subtracted C V(pre)
-  with capacitances from an AC step, at 0b2f9c8) divided by (C_X + C_share) / C_X, since q is now
-  the charge on VX alone. Worked out with the earlier formula from the same runs, the two methods
-  differ by 0.002 fC at most (ff, 60 C, SHB N).
-- The model's solver is checked against hand formulas for C_X, C_PTAT and C_vBE alone, and with
-  wiring from VX to VSS and to AP (tests/test_sharing_benches.py). The deck is checked on a stand-in
-  that plants known charges, to 1e-4 fC.
-- The charge of one switch as drawn was checked against a second run at tt and 27 C on the
-  schematic. With S3 twice as wide (a scratch edit of that run's netlist at 638eef1), the SHB cycles
-  moved by -0.330 fC, so S3 at w 0.42 um leaves about -0.33 fC on AV. Computed from the kit's model
-  bin for w 0.42 and l 0.5 um (toxe 11.6 nm, so 2.98 fF/um2, cgdo 0.275 fF/um, dlc 0.066 um) and the
-  switch's threshold at its bias (0.935 V, from an operating point with its source on E1 at 0.601
-  V), the channel holds 2.98 fF/um2 x 0.42 um x 0.368 um x 0.264 V = 0.121 fC. The overlap takes
-  0.116 fF x 1.54 V = 0.178 fC as the gate falls from E1 + VT to 0 V after the switch is off. Half
-  the channel and the overlap give -0.24 fC, and all of the channel -0.30 fC, against -0.33 fC
-  simulated. The computed figure leaves out the bias-dependent overlap (cgdl, up to 0.03 fC more).
-- Computed from its size, at tt and 27 C, the removed dummy D5 moved about -0.58 fC on its island
-  (channel charge 0.625 fF x 0.264 V = 0.165 fC, and overlap 2 x 0.275 fF/um x 0.42 um x 1.8 V =
-  0.417 fC), against -0.72 fC simulated as the difference with and without the dummies at
-  0b2f9c8. The computed figure leaves out the model's bias-dependent overlap.
+  with capacitances from an AC step, at 0b2f9c8) divided by (C_X + C_share) / C_X, since q is the
+  charge on VX alone. Worked out with the earlier formula from the same runs, the two methods
+  differed by 0.002 fC at most (ff, 60 C, SHB N, at 11010f8).
+- The model's solver is checked against hand formulas for C_X, C_PTAT and C_vBE alone, with wiring
+  from VX to VSS and to AP, and with a plate wired to VX that ends away from the model's voltage,
+  which moves v_X but leaves no charge (tests/test_sharing_benches.py). The deck is checked on a
+  stand-in that plants known charges, to 1e-4 fC.
+- D8's charge was checked against its drawn size at tt and 27 C on the schematic. In a scratch run
+  of the SHB case at 5807388, with 0 V sources in its drain and source, the dummy drew 0.687 fC from
+  BV while SHB_BN rose. Computed from the kit's model bin for w 0.42 and l 0.5 um (toxe 11.6 nm,
+  so 2.98 fF/um2, cgdo 0.275 fF/um, cgdl 0.045 fF/um, dlc 0.066 um) with BV at E1 (0.601 V) and
+  the threshold there (0.935 V), the channel holds 2.98 fF/um2 x 0.42 um x 0.368 um x 0.264 V =
+  0.122 fC and the two overlaps 2 x 0.275 fF/um x 0.42 um x 1.8 V = 0.416 fC. The bias-dependent
+  overlap adds up to 2 x 0.045 fF/um x 0.42 um x 1.5 V = 0.057 fC, so the hand figure is 0.54 to
+  0.60 fC against 0.687 fC simulated, 13 % to 22 % low, with the same sense.
+- S3's charge as drawn before the study was checked the same way (at 638eef1): with S3 twice as
+  wide the SHB cycles moved by -0.330 fC, against -0.24 to -0.30 fC computed from its size.
 - The bench starts each cycle from the operating point, where the plates float at voltages set by
   leakage (for example AP at 0.46 V against E1 at 0.60 V, ff, 27 C), not where a previous cycle
   left them. The model takes that first precharge step as designed charge.
+
+## Injection study
+
+The switches as first drawn (every switch at w 0.42 um on PRE, SHP or SHB, every edge 5 ns) missed
+the line by up to 1.8 counts, and the remedies that the plan first named were measured and failed.
+The study below chose the design of "Switches" from the plan's rows on.
+
+### Why the first switches missed
+
+Scratch probes of the first drawing's runs (ff, 60 C, schematic) showed three effects.
+
+- E1 is a weak node at the speed of an edge. It is Q1's emitter at 100 nA, so it is about 260 kOhm,
+  and C_X's large capacitance floats on VX rather than loading it. The switches' own charge moved
+  E1 by 21 mV during PRE's fall. The share of a channel's charge that stays on a plate A therefore
+  depends on how fast E1 recovers, which changes with the corner and the temperature.
+- After the precharge, both plates of a capacitor float, and the gates' falling edges move the
+  pair's common mode. AP and BP ended 0.41 V below E1 at ff, 60 C and 0.66 V below at ss, 0 C.
+- At the end of an SHB share, S8 on the plate B opened while S7 still conducted, so the pair was
+  pulled down (AV to 0.65 V below E1) while it was still joined to VX. VX lost 0.72 fC within 5 ns,
+  and the turn-on had put most of that back, so q_SHB was the small difference of two large charges
+  that change with the corner.
+
+Each plate must therefore be left floating only after the node that sees VX has been let go. At
+the end of a precharge the plate A must open first, since a plate B that opens first leaves its own
+charge across the capacitor. At the end of a share the plate A (the VX side) must open first too,
+while its plate B is still held on E1.
+
+### Attempts
+
+Every row is the project's injection bench on the schematic with the variant's switches and phases,
+run by `python3 blocks/sensor/benches/studies/switches.py VARIANT` at 5807388. Each figure is the
+line in counts for the sign of v_X that reads farther from zero. "stop" means that the transient
+stopped on too small a time step.
+
+| variant | tt 0 | tt 27 | tt 60 | ss 0 | ss 27 | ss 60 | ff 0 | ff 27 | ff 60 | largest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| drawn: every edge together, 5 ns, no dummies | -0.06 | -0.50 | -1.12 | +0.24 | -0.19 | -0.70 | -0.41 | -0.93 | -1.82 | 1.82 |
+| s3_wide_dummy: S3 at 1.0 um, a 0.42 um dummy on AV on PRE's inverse | stop | +0.50 | +0.11 | +0.89 | stop | +0.41 | +0.54 | +0.19 | -0.47 | 0.89 |
+| share_b_slow100: S6 and S8 fall over 100 ns | +1.03 | +1.09 | +1.08 | +0.90 | +0.93 | +0.98 | +1.20 | +1.24 | +1.09 | 1.24 |
+| pre_slow50: PRE falls over 50 ns | -0.16 | -0.80 | -1.76 | +0.18 | -0.33 | -1.11 | -0.65 | -1.45 | -2.69 | 2.69 |
+| plate_b_first: S2 and S4 fall 20 ns before S1 and S3 | +2.75 | +2.72 | +2.69 | +2.42 | +2.40 | +2.40 | +3.15 | +3.10 | +2.99 | 3.15 |
+| plate_b_first_d2: and S2 at 0.84 um with a 0.42 um dummy on BP | -0.10 | -0.24 | -0.38 | +0.08 | -0.02 | -0.12 | -0.36 | -0.54 | -0.73 | 0.73 |
+| attempt 1, plate_b_first_d2_d4: and S4 at 1.26 um with a 0.42 um dummy on BV, PRE_B over 20 ns | -0.79 | -1.00 | stop | stop | stop | -1.07 | -0.97 | -1.20 | -1.47 | 1.47 |
+| attempt 1, plate_b_first_d2_d4_small: the same with S4 at 0.42 um | -1.88 | -2.32 | -2.88 | -1.56 | -1.99 | -2.52 | -2.23 | -2.69 | -3.29 | 3.29 |
+| attempt 1, share_b_late: S6 and S8 fall 20 ns after S5 and S7 | +1.04 | +1.11 | +1.11 | +0.92 | +0.95 | +1.00 | +1.23 | +1.27 | +1.10 | 1.27 |
+| attempt 2, plate_b_slower: every plate B on its own phase, 15 ns fall against 5 ns | -0.13 | -0.32 | -0.71 | -0.04 | -0.14 | -0.38 | -0.34 | -0.68 | -1.28 | 1.28 |
+| attempt 2, plate_b_slower_s7: and S7 at 0.6 um | +0.26 | +0.13 | -0.15 | +0.27 | +0.24 | +0.09 | +0.12 | -0.13 | -0.61 | 0.61 |
+| attempt 2, plate_b_slower_s7_d68: and S6, S8 at 0.84 um with 0.42 um dummies D6, D8 | +0.29 | +0.27 | +0.12 | +0.26 | +0.31 | +0.29 | +0.23 | +0.08 | -0.24 | 0.31 |
+| attempt 3, chosen: the plate-A phases fall over 2 ns, S7 at 0.5 um | +0.10 | +0.11 | +0.06 | +0.08 | +0.11 | +0.13 | +0.08 | +0.02 | -0.14 | 0.14 |
+| chosen without D6 and D8 | +0.10 | +0.04 | -0.16 | +0.09 | +0.10 | +0.01 | +0.04 | -0.12 | -0.51 | 0.51 |
+| chosen with S2 and S4 on PRE | +0.45 | +0.71 | +0.99 | stop | +0.47 | +0.76 | +0.73 | +0.97 | +1.19 | 1.19 |
+| chosen with the plate-B phases falling over 2 ns | -0.10 | -0.10 | -0.15 | -0.07 | -0.07 | -0.06 | -0.15 | -0.21 | -0.33 | 0.33 |
+| chosen with the plate-B phases falling over 10 ns | +0.09 | +0.11 | +0.06 | +0.07 | +0.11 | +0.13 | +0.08 | +0.03 | -0.14 | 0.14 |
+| chosen with the plate-B phases falling over 20 ns | +0.10 | +0.11 | +0.06 | +0.08 | +0.11 | +0.13 | +0.08 | +0.02 | -0.15 | 0.15 |
+| chosen with the plate-A phases falling over 1 ns | +0.10 | stop | stop | +0.08 | stop | stop | +0.11 | +0.12 | +0.09 | 0.12 |
+| chosen with the plate-A phases falling over 3 ns | +0.09 | +0.07 | -0.04 | +0.08 | +0.11 | +0.09 | +0.04 | -0.08 | -0.34 | 0.34 |
+| chosen with S7 at 0.48 um | +0.05 | +0.05 | -0.01 | +0.04 | +0.07 | +0.07 | +0.02 | -0.05 | -0.23 | 0.23 |
+| chosen with S7 at 0.52 um | +0.14 | +0.16 | +0.13 | +0.11 | +0.16 | +0.19 | +0.13 | +0.09 | -0.06 | 0.19 |
+| drawn with 1 pF of MiM from E1 to VSS (a probe, not a design) | +0.03 | -0.26 | -0.51 | +0.23 | -0.11 | -0.41 | -0.15 | -0.34 | -0.62 | 0.62 |
+
+The first six rows are the plan's. Plate B first moves the SHP cycles by about +0.27 fC, S2's own
+charge copied onto AP by S1, and a dummy on BP takes much of it back. In attempt 1 a dummy on BV
+as well could not take back S4's charge, which has about 1 V of overdrive, and the error stayed
+between -0.8 and -3.3 counts. Opening the share's plate B last by a 20 ns delay left S5's and S7's
+turn-off charge on VX, about +1 count.
+
+Attempt 2 opens every plate B last by a slower fall from the same tick, so that no plate B is
+opened while its plate A is still joined to E1 or VX. The charge that a plate A's precharge switch
+leaves on it as it opens is then matched by what its share switch, of the same size and overdrive,
+gives it as it closes. S7 was made wider to balance S3's turn-off charge on AV. The plate-B
+dummies, which take back S6's and S8's charge on their plates B as those float, moved the ff, 60 C
+end by about +0.37 count (compare the chosen rows with and without them). That held the line at
+every point, by 0.04 count at ss and 27 C. The
+remaining spread came from the 5 ns plate-A edge, at which a low-overdrive switch's charge splits
+between its two sides in a way that changes with the corner. Attempt 3 makes the plate-A fall 2 ns
+and S7 0.5 um wide, which keeps the line within 0.14 count. At 1 ns the transient stopped at four
+points, so the 2 ns fall is kept.
+
+The 1 pF probe shows that a stiffer E1 alone halves the first drawing's error but does not meet the
+line, so no capacitor was added to E1, which would also slow E1's settling.
+
+### Which switch opens first
+
+A scratch run of the chosen design's ss, 0 C and ff, 60 C schematic runs at 5807388 gives the time,
+after the phase starts to fall, at which each switch's gate falls below its threshold above its
+lower terminal (the threshold from the model at the switch's own bias).
+
+| switch | ss, 0 C (ns) | overdrive before the fall (V) | ff, 60 C (ns) | overdrive before the fall (V) |
+|---|---|---|---|---|
+| S1, S3 (PRE, 2 ns) | 0.14 | 0.10 | 0.55 | 0.45 |
+| S2 (PRE_B, 15 ns) | 0.89 | 0.03 | 3.24 | 0.37 |
+| S4 (PRE_B, 15 ns) | 7.78 | 0.91 | 9.34 | 1.10 |
+| S5 (SHP, 2 ns) | 0.14 | 0.10 | 0.54 | 0.45 |
+| S6 (SHP_B, 15 ns) | 0.90 | 0.06 | 3.91 | 0.42 |
+| S7 (SHB, 2 ns) | 0.11 | 0.08 | 0.52 | 0.44 |
+| S8 (SHB_B, 15 ns) | 0.95 | 0.06 | 3.97 | 0.42 |
+
+Every plate B opens 0.75 to 3.4 ns after its plate A, and S4 7.6 to 8.8 ns after. At ss and 0 C
+the switches with a terminal near E1 are on by 30 to 100 mV only, which is why they open within the
+first 10 % of their edges.
 
 ## Settling
 
 The bench `settling` (blocks/sensor/benches/sharing/settling.sp) runs one SHP and one SHB cycle
 with the normal phases and with PRE and the share each four times longer, from the same v_X, and
 prints how far v_X ends apart, in % of the step of v_X (about 1.0 to 1.3 mV in SHP cycles and 2.6
-to 3.4 mV in SHB cycles). The line of the error budget is 0.1 %.
+to 3.4 mV in SHB cycles). Its phases have the edges of "Phases at the ports". The line of the error
+budget is 0.1 %.
 
 | netlist | corner | 0 C SHP / SHB (%) | 27 C SHP / SHB (%) | 60 C SHP / SHB (%) |
 |---|---|---|---|---|
-| schematic | tt | 0.0035 / 0.0099 | 0.0031 / 0.014 | 0.0028 / 0.019 |
-| schematic | ss | 0.0026 / 0.0055 | 0.0027 / 0.011 | 0.0024 / 0.015 |
-| schematic | ff | 0.0040 / 0.014 | 0.0036 / 0.018 | 0.0032 / 0.023 |
-| extracted | tt | 0.0006 / 0.0016 | 0.0035 / 0.0024 | 0.025 / 0.0008 |
-| extracted | ss | 0.0002 / 0.0030 | 0.0014 / 0.0046 | 0.0068 / 0.0007 |
-| extracted | ff | 0.0034 / 0.0008 | 0.018 / 0.0013 | 0.074 / 0.0009 |
+| schematic | tt | 0.0035 / 0.0011 | 0.0031 / 0.0012 | 0.0028 / 0.0014 |
+| schematic | ss | 0.0027 / 0.0009 | 0.0028 / 0.0010 | 0.0025 / 0.0012 |
+| schematic | ff | 0.0040 / 0.0013 | 0.0036 / 0.0014 | 0.0032 / 0.0017 |
+| extracted | tt | 0.0010 / 0.0016 | 0.0017 / 0.0024 | 0.018 / 0.0010 |
+| extracted | ss | 0.0001 / 0.0030 | 0.0018 / 0.0046 | 0.0047 / 0.0009 |
+| extracted | ff | 0.0014 / 0.0008 | 0.011 / 0.0013 | 0.054 / 0.0011 |
 
-Both were run with `signoff sim signoff/sensor.toml settling [--schematic] --at temp=0,27,60` at
-11010f8. Every figure is within 0.1 %, at the crossings that the specification allows too (ss at
-0 C and ff at 60 C). The rows sharing_settling_shp and sharing_settling_shb of signoff/sensor.toml
-hold the extracted figures to 0.1 % in every `signoff run`. signoff notes that the bench's operating
-point converges only by ngspice's transient fallback. The nodes that float there are VX and the
-plates, which the bench's start-up switch and PRE set before the cycle is read.
+Both were run with `signoff sim signoff/sensor.toml settling [--schematic] --corner C --at
+temp=0,27,60` at 5807388. Every figure is within 0.1 %. The rows sharing_settling_shp and
+sharing_settling_shb of signoff/sensor.toml hold the extracted figures to 0.1 % in every `signoff
+run`. signoff notes that the bench's operating point converges only by ngspice's transient
+fallback. The nodes that float there are VX and the plates, which the bench's start-up switch and
+PRE set before the cycle is read.
 
-The extracted SHP figure grows with temperature because it is not settling but a leak. PRE's fall
-leaves BV, which floats in SHP cycles, a few tens of mV below VSS, and S4 and S8 (gates at 0 V)
-then pull it back by subthreshold current while the cycle runs. C_vBE carries the change to AV,
-which also floats and couples to VX and AP. With the full-width bars of 2af67bc, BV sat 94 mV below
-VSS after PRE at ff, 60 C, AV moved 18 mV over a normal cycle, and the figure was 0.90 % there. As
-drawn, BV sits 22 mV below VSS and the figure is 0.074 %.
+The extracted SHP figure grows with temperature because it is not settling but a leak. The first
+drawing's PRE fall left BV, which floats in SHP cycles, below VSS, and S4 and S8 (gates at 0 V) then
+pulled it back by subthreshold current while the cycle ran. C_vBE carried the change to AV, which
+also floats and couples to VX and AP. With the plate bars across the whole array (at 2af67bc), BV
+sat 94 mV below VSS after PRE at ff, 60 C, AV moved 18 mV over a normal cycle, and the figure was
+0.90 %. The shortened bars and their shields (at 11010f8) brought it to 0.074 %, and the present
+switches read 0.054 %.
 
-Runs outside the specification's corners follow. The first two are scratch runs of the ff, 60 C
-run's deck at e4dd590 (the layout of 11010f8) with the kit's files edited, and they are not
-committed.
+Runs outside the specification's corners follow, on the extracted netlist. The first two are
+scratch edits of the ss, 0 C and ff, 60 C runs' decks at 5807388 with the kit's passive corner files
+swapped, and they are not committed. The 1.62 V rows are `signoff sim signoff/sensor.toml settling
+--corner ss --at temp=0 --at vdd=1.62` (and `--corner ff --at temp=60`) at 5807388.
 
 | transistors | passives | T (C) | VDD (V) | SHP / SHB (%) |
 |---|---|---|---|---|
-| ss | cap and res low | 0 | 1.8 | 0.0028 / 0.0034 |
-| ff | cap and res high | 60 | 1.8 | 0.058 / 0.0007 |
-| ss | cap and res high | 0 | 1.62 | 3.8 / 0.056 |
-| ff | cap and res low | 60 | 1.62 | 0.077 / 0.0010 |
+| ss | cap and res low | 0 | 1.8 | 0.0030 / 0.0034 |
+| ff | cap and res high | 60 | 1.8 | 0.042 / 0.0009 |
+| ss | cap and res high | 0 | 1.62 | 3.7 / 0.051 |
+| ff | cap and res low | 60 | 1.62 | 0.056 / 0.0012 |
 
-The two 1.62 V rows are `signoff sim signoff/sensor.toml settling --corner ss --at temp=0 --at
-vdd=1.62` (and `--corner ff --at temp=60`) at e4dd590. At ss, 0 C and 1.62 V, S2 has its gate at 1.62 V and its
-source at E2 (0.705 V), and it leaves BP 1.1 mV from E2 at the end of PRE. The specification holds
-VDD at 1.8 V, so this case is listed in signoff/pending (`brief:characterisation/sharing_low_supply`)
-with the gate booster as its remedy.
+At ss, 0 C and 1.62 V, S2 has its gate at 1.62 V and its source at E2 (0.705 V), and it does not
+bring BP to E2 within PRE. With the first drawing's switches (at e4dd590) it left BP 1.1 mV short,
+in a scratch probe of that run's deck. The specification holds VDD at 1.8 V, so this case is listed in
+signoff/pending (`brief:characterisation/sharing_low_supply`) with the gate booster as its remedy.

@@ -186,6 +186,7 @@ def test_the_report_names_both_runs_and_divides_by_the_cycles():
     assert lines["cosim_behind_notes"] == "2"
     assert lines["phase_edges_off_grid"] == "0"
     assert (lines["comparator"], lines["n_pfet_01v8_lvt"]) == ("real", "2")
+    assert lines["switches"] == "drawn"
     # a 1000-cycle run: its own figures, and a tenth of its transients for 100 cycles
     assert lines["s_per_1000_cycles_without_load"] == "178.00"
     assert lines["s_per_1000_cycles_with_load"] == "190.00"
@@ -600,6 +601,162 @@ def test_main_runs_each_comparator_and_fails_on_a_bad_comparator_file(tmp_path, 
     monkeypatch.setattr(bs, "COMPARATOR_PY", tmp_path / "absent.py")
     assert bs.main(["--cycles", "2", "--comparator", "real"]) == 1
     assert "cannot load" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the sharing network's switches
+
+DRAWN_SWITCHES = [
+    "XS1 PA PRE E1 VSS swi", "XS2 PB PRE E2 VSS swi", "XS3 BA PRE E1 VSS swi", "XS4 BB PRE VSS VSS swi",
+    "XS5 VX SHP PA VSS swi", "XS6 PB SHP E1 VSS swi", "XS7 VX SHB BA VSS swi", "XS8 BB SHB E1 VSS swi",
+    "XS9 VX RST E1 VSS swi", "XI1 SHP SHPB VDD VSS inv", "XI2 SHB SHBB VDD VSS inv", "XI3 RST RSTB VDD VSS inv",
+    "XD5 VX SHPB VSS swd", "XD7 VX SHBB VSS swd", "XD9 VX RSTB VSS swd",
+]
+PLATE_B_PHASES = ("PRE_B", "SHP_B", "SHB_B", "SHP_BN", "SHB_BN")
+
+
+def _switch_decks(comparator="standin", **kwargs):
+    deck = bs.comparator_deck() if comparator == "real" else ""
+    texts = {}
+    for switches in bs.SWITCHES:
+        params = bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator=comparator,
+                                comparator_deck=deck, switches=switches, **kwargs)
+        texts[switches] = bs.render_deck(params)
+    return texts
+
+
+def _line(text, pattern):
+    return re.search("^" + pattern + "$", text, re.M)
+
+
+@pytest.mark.parametrize("comparator", bs.COMPARATORS)
+def test_the_default_deck_keeps_the_drawn_switches(monkeypatch, comparator):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    print(f"comparator {comparator}: default against --switches drawn")
+    deck = bs.comparator_deck() if comparator == "real" else ""
+    default = bs.render_deck(bs.deck_params("phases.so", bs.SAVES, "", 1e-6, comparator=comparator,
+                                            comparator_deck=deck))
+    text, counts = _switch_decks(comparator)["drawn"]
+    assert default == (text, counts)
+
+    # the stand-in's own switches, dummies and bridges, and none of the chosen design's
+    for line in DRAWN_SWITCHES:
+        assert _line(text, re.escape(line)), line
+    assert _line(text, r"adac \[rst_d pre_d az_d azb_d lat_d shp_d shb_d\] \[RST PRE AZ AZB LAT SHP SHB\] dac")
+    assert _line(text, r"\.model dac dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=5e-09")
+    assert _line(text, r"xdut VDD 0 RST PRE SHP SHB AZ AZB LAT CMP standin")
+    assert not re.search(r"\b(" + "|".join(PLATE_B_PHASES) + r")\b", text)
+    assert not re.search(r"^(adaca|adacb|ESHP_BN|ESHB_BN|XD6|XD8) ", text, re.M)
+    assert "* Switches:" not in text
+    assert counts["thick"] == 12
+
+
+def test_the_chosen_switches_take_their_own_phases(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    decks = _switch_decks()
+    text, counts = decks["chosen"]
+    print("chosen switches:", ", ".join(bs.CHOSEN_SWITCHES))
+
+    # every switch and dummy of the network, one kit line each, on its own phase
+    for name, (d, g, s, w, l) in bs.CHOSEN_SWITCHES.items():
+        assert _line(text, rf"X{name} {d} {g} {s} VSS sky130_fd_pr__nfet_g5v0d10v5 W={w} L={l}"), name
+    assert _line(text, r"XS6 PB SHP_B E1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0\.84 L=0\.5")
+    assert _line(text, r"XS7 VX SHB BA VSS sky130_fd_pr__nfet_g5v0d10v5 W=0\.5 L=0\.5")
+    assert _line(text, r"XD6 PB SHP_BN PB VSS sky130_fd_pr__nfet_g5v0d10v5 W=0\.42 L=0\.5")
+    assert _line(text, r"XD8 BB SHB_BN BB VSS sky130_fd_pr__nfet_g5v0d10v5 W=0\.42 L=0\.5")
+    for line in DRAWN_SWITCHES:
+        assert not _line(text, re.escape(line)), line
+    assert not re.search(r"\b(SHPB|SHBB|RSTB)\b", text)
+
+    # the plate-A phases fall over 2 ns, the plate-B phases over 15 ns from the same events
+    assert _line(text, r"adac \[rst_d az_d azb_d lat_d\] \[RST AZ AZB LAT\] dac")
+    assert _line(text, r"\.model dac dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=5e-09")
+    assert _line(text, r"adaca \[pre_d shp_d shb_d\] \[PRE SHP SHB\] daca")
+    assert _line(text, r"\.model daca dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=2e-09")
+    assert _line(text, r"adacb \[pre_d shp_d shb_d\] \[PRE_B SHP_B SHB_B\] dacb")
+    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=1\.5e-08")
+    assert _line(text, r"ESHP_BN SHP_BN 0 VDD SHP_B 1")
+    assert _line(text, r"ESHB_BN SHB_BN 0 VDD SHB_B 1")
+
+    # the block and the bench carry the new phases, and the logic is the same
+    ports = " ".join(PLATE_B_PHASES)
+    assert _line(text, rf"\.subckt standin VDD VSS RST PRE SHP SHB AZ AZB LAT CMP {ports}")
+    assert _line(text, rf"xdut VDD 0 RST PRE SHP SHB AZ AZB LAT CMP {ports} standin")
+    alog = r"alog \[clk clkb cmp_d\] \[rst_d pre_d az_d azb_d lat_d shp_d shb_d\] logic"
+    assert _line(text, alog) and _line(decks["drawn"][0], alog)
+    assert "* Switches: chosen" in text
+
+    # 11 switches and dummies for 12, and the three inverters and their wiring gone
+    drawn = decks["drawn"][1]
+    assert (counts["thick"], counts["pfet"], counts["nfet"]) == (11, drawn["pfet"] - 3, drawn["nfet"] - 3)
+    assert (counts["mim"], counts["pnp"], counts["wire"]) == (drawn["mim"], drawn["pnp"], drawn["wire"] - 3)
+    assert (counts["mos"], counts["thick"], counts["pfet"], counts["nfet"]) == (52, 11, 31, 10)
+
+
+def test_the_chosen_switches_are_the_sharing_networks_devices():
+    spec = importlib.util.spec_from_file_location("sharing_network_for_test",
+                                                  ROOT / "blocks/sensor/sharing_network.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    print(f"{len(module.DEVICES)} devices in sharing_network.DEVICES")
+
+    def net(name):
+        return bs.STANDIN_NETS.get(name, name)
+    design = {key: (net(d), g, net(s), w, l) for key, (d, g, s, w, l, nf) in module.DEVICES.items() if nf == 1}
+    assert design == bs.CHOSEN_SWITCHES
+    gates = {g for _, g, _, _, _ in bs.CHOSEN_SWITCHES.values()}
+    assert gates == {"RST", "PRE", "SHP", "SHB"} | set(PLATE_B_PHASES)
+
+
+def test_the_switches_leave_the_rest_of_the_deck_alone(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    for comparator in bs.COMPARATORS:
+        print(f"comparator {comparator}")
+        decks = _switch_decks(comparator)
+        drawn, chosen = decks["drawn"][0], decks["chosen"][0]
+
+        def section(text, start, end):
+            return text[text.index(start):text.index(end)]
+        # the reference, mirror and array; the comparator; the control block
+        for start, end in (("* ---- reference", "* ---- switches"), ("{0}", "* ---- wiring"),
+                           ("* master clock", ".model logic"), ("aadc ", ".end\n")):
+            if start == "{0}":
+                start = "* ---- no comparator" if comparator == "none" else "* ---- comparator"
+            assert section(drawn, start, end) == section(chosen, start, end), start
+
+
+def test_the_edge_time_sets_the_rises_of_the_chosen_phases(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text, _ = _switch_decks(t_edge_s=1e-08)["chosen"]
+    assert _line(text, r"\.model dac dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=1e-08")
+    assert _line(text, r"\.model daca dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=2e-09")
+    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=1\.5e-08")
+
+
+def test_unknown_switches_fail(monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(bs.BenchError, match="switches must be one of drawn, chosen"):
+        bs.deck_params("phases.so", bs.SAVES, "", 1e-6, switches="design")
+    with pytest.raises(SystemExit) as exit_info:
+        bs.main(["--switches", "design"])
+    assert exit_info.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_main_runs_the_chosen_switches_and_names_them(tmp_path, monkeypatch, capsys):
+    _canned_run(tmp_path, monkeypatch, VCD)
+    for switches in bs.SWITCHES:
+        assert bs.main(["--cycles", "2", "--switches", switches, "--tag", switches]) == 0
+        out = dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines() if " = " in line)
+        print(f"{switches}: {out['n_mosfet']} MOSFETs, {out['phase_edges_off_grid']} edges off the grid")
+        assert out["switches"] == switches and out["phase_edges_off_grid"] == "0"
+    assert "XD6 " in (tmp_path / "build" / "chosen" / "standin.sp").read_text()
+    assert "XD6 " not in (tmp_path / "build" / "drawn" / "standin.sp").read_text()
+    capsys.readouterr()
+
+    # the phase check judges the chosen deck as it judges the drawn one
+    (tmp_path / "canned.vcd").write_text(VCD.replace("#15626", "#14376"))
+    assert bs.main(["--cycles", "2", "--switches", "chosen", "--tag", "off"]) == 1
+    assert "phase edges off the plan's grid" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- cost of an idle device

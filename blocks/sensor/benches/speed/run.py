@@ -60,6 +60,8 @@ SHARE_TICKS = 2         # SHP or SHB high for ticks 5-6
 VDD_V = 1.8
 TSTEP_S = 1e-6          # print step; ngspice's largest step defaults to it
 T_EDGE_S = 5e-9         # rise and fall time of the logic-to-gate bridges
+T_FALL_A_S = 2e-9       # fall of PRE, SHP and SHB with --switches chosen
+T_FALL_B_S = 15e-9      # fall of PRE_B, SHP_B and SHB_B (and rise of their inverses) with --switches chosen
 COSIM_DELAY_S = 1e-9    # d_cosim output delay (its default)
 CLKB_DELAY_S = 1e-9     # CLKB, the inverted clock, lags CLK by this
 CORNER = "tt"
@@ -70,6 +72,23 @@ PHASE_NETS = [name.lower() + "_d" for name in PHASES]       # event nodes dumped
 PHASES_VCD = "phases.vcd"
 
 COMPARATORS = ("standin", "real", "none")
+SWITCHES = ("drawn", "chosen")
+# the sharing network's DEVICES (blocks/sensor/sharing_network.py) on the stand-in's nets:
+# name: (drain, gate, source, w_um, l_um), every body on VSS
+CHOSEN_SWITCHES = {
+    "S1": ("E1", "PRE", "PA", 0.42, 0.5),
+    "S2": ("E2", "PRE_B", "PB", 0.42, 0.5),
+    "S3": ("E1", "PRE", "BA", 0.42, 0.5),
+    "S4": ("BB", "PRE_B", "VSS", 0.42, 0.5),
+    "S5": ("VX", "SHP", "PA", 0.42, 0.5),
+    "S6": ("PB", "SHP_B", "E1", 0.84, 0.5),
+    "S7": ("VX", "SHB", "BA", 0.5, 0.5),
+    "S8": ("BB", "SHB_B", "E1", 0.84, 0.5),
+    "S9": ("VX", "RST", "E1", 0.42, 0.5),
+    "D6": ("PB", "SHP_BN", "PB", 0.42, 0.5),
+    "D8": ("BB", "SHB_BN", "BB", 0.42, 0.5),
+}
+STANDIN_NETS = {"AP": "PA", "BP": "PB", "AV": "BA", "BV": "BB"}   # the network's plates as the stand-in names them
 SIGN_WIDTH_V = 1e-3     # v_X over which the ideal sign of "none" turns (tanh), V
 COMPARATOR_PY = ROOT / "blocks" / "sensor" / "comparator.py"
 COMPARATOR_PORTS = ("VDD", "VSS", "VX", "E1", "PB", "AZ", "AZB", "LAT", "CMP")
@@ -174,15 +193,17 @@ def summarize_counts(counts):
 
 def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge_s=T_EDGE_S,
                 cosim_delay_s=COSIM_DELAY_S, merge_fingers=False, tmax_s=None,
-                comparator="standin", comparator_deck="", idle_kind=None, n_idle=0):
+                comparator="standin", comparator_deck="", idle_kind=None, n_idle=0, switches="drawn"):
     """Values the template takes (units in the names).
 
     tstep_s: print step, s; tmax_s: largest internal step, s (None: ngspice's
     default, which is the print step here). comparator: one of COMPARATORS;
     comparator_deck: the real comparator's subcircuits (see comparator_deck()).
     idle_kind, n_idle: n_idle idle devices of one of IDLE_KINDS, every terminal
-    on one supply (none when n_idle is 0).
+    on one supply (none when n_idle is 0). switches: one of SWITCHES.
     """
+    if switches not in SWITCHES:
+        raise BenchError(f"switches must be one of {', '.join(SWITCHES)}, not {switches!r}")
     if comparator not in COMPARATORS:
         raise BenchError(f"comparator must be one of {', '.join(COMPARATORS)}, not {comparator!r}")
     if comparator == "real" and not comparator_deck.strip():
@@ -205,6 +226,7 @@ def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge
         idle_kind=idle_kind if n_idle else None, n_idle=n_idle,
         idle_mos_w_um=IDLE_MOS_W_UM, idle_mos_l_um=IDLE_MOS_L_UM,
         idle_lvt_w_um=IDLE_LVT_W_UM, idle_lvt_l_um=IDLE_LVT_L_UM,
+        switches=switches, chosen_switches=CHOSEN_SWITCHES, t_fall_a_s=T_FALL_A_S, t_fall_b_s=T_FALL_B_S,
     )
 
 
@@ -531,13 +553,15 @@ def per_cycles(fig_a, wall_a, fig_b, n_run, n):
     return fig_b["tran_wall_s"] * scale, wall_a - fig_a["tran_wall_s"] * (1 - scale)
 
 
-def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT, comparator="standin"):
+def report(fig_a, wall_a, rss_a, fig_b, counts, commit, n_tot=N_TOT, comparator="standin",
+           switches="drawn"):
     """The bench's printed lines, `name = number` (units in the names)."""
     alone_100, load_100 = per_cycles(fig_a, wall_a, fig_b, n_tot, 100)
     alone_1000, load_1000 = per_cycles(fig_a, wall_a, fig_b, n_tot, 1000)
     lines = [
         f"commit = {commit}",
         f"comparator = {comparator}",
+        f"switches = {switches}",
         f"n_mosfet = {counts['mos']}",
         f"n_mosfet_units = {counts['mos_units']}",
         f"n_nfet_g5v0d10v5 = {counts['thick']}",
@@ -690,7 +714,7 @@ def device_cost(tran_s, n_idle, n_run, n=N_TOT, repeats=COST_REPEATS):
 
 
 def cost_report(cost, n_idle, timepoints, commit, comparator, n_run, n=N_TOT,
-                repeats=COST_REPEATS, processes=COST_PROCESSES):
+                repeats=COST_REPEATS, processes=COST_PROCESSES, switches="drawn"):
     """The printed lines of --device-cost, `name = number` (units in the names).
 
     timepoints: {configuration: median accepted timepoints a cycle}.
@@ -698,6 +722,7 @@ def cost_report(cost, n_idle, timepoints, commit, comparator, n_run, n=N_TOT,
     lines = [
         f"commit = {commit}",
         f"comparator = {comparator}",
+        f"switches = {switches}",
         f"cycles_per_run = {n_run}",
         f"cycles_scaled_to = {n}",
         f"runs_per_configuration = {repeats}",
@@ -783,6 +808,11 @@ def main(argv=None):
     ap.add_argument("--comparator", choices=COMPARATORS, default=None,
                     help="what decides: the stand-in's comparator (the default), the real one's "
                          "schematic, or none (an ideal sign of v_X, the default of --device-cost)")
+    ap.add_argument("--switches", choices=SWITCHES, default="drawn",
+                    help="the sharing network's switches: the stand-in's own (the default), or the "
+                         "network's chosen design with the plate-B phases PRE_B, SHP_B and SHB_B "
+                         f"falling over {T_FALL_B_S * 1e9:g} ns, PRE, SHP and SHB over "
+                         f"{T_FALL_A_S * 1e9:g} ns, and dummies D6 and D8 on the inverted plate-B share phases")
     ap.add_argument("--device-cost", action="store_true",
                     help="time the deck bare and with N_IDLE idle devices of each kind, "
                          f"{COST_REPEATS} runs each, {COST_PROCESSES} at once")
@@ -801,7 +831,8 @@ def main(argv=None):
     try:
         phases_so = build_phases(BUILD if args.edges == 4 else BUILD / f"edges{args.edges}",
                                  args.edges)
-        print(f"bench-speed: comparator {args.comparator}, {args.cycles} cycles, in {build_dir}",
+        print(f"bench-speed: comparator {args.comparator}, switches {args.switches}, "
+              f"{args.cycles} cycles, in {build_dir}",
               file=sys.stderr, flush=True)
         comparator_text = comparator_deck(COMPARATOR_PY) if args.comparator == "real" else ""
 
@@ -810,7 +841,7 @@ def main(argv=None):
                                args.cycles, args.sets, args.t_edge_ns * 1e-9,
                                args.cosim_delay_ns * 1e-9, args.merge_fingers,
                                None if args.tmax_us is None else args.tmax_us * 1e-6,
-                               args.comparator, comparator_text, idle_kind, n_idle)
+                               args.comparator, comparator_text, idle_kind, n_idle, args.switches)
 
         # The cost of an idle device: only the transients are timed, so one process a run.
         if args.device_cost:
@@ -821,7 +852,8 @@ def main(argv=None):
                 lambda kind, count: render_deck(make_params(kind, count))[0],
                 build_dir / "device-cost", args.cycles, args.edges, args.cosim_delay_ns * 1e-9)
             n_idle = {kind: count for _, kind, count in cost_configs() if kind}
-            print(cost_report(cost, n_idle, timepoints, commit, args.comparator, args.cycles))
+            print(cost_report(cost, n_idle, timepoints, commit, args.comparator, args.cycles,
+                              switches=args.switches))
             return 0
         text, counts = render_deck(make_params())
         tstop_s = args.cycles / F_CS_HZ
@@ -841,7 +873,7 @@ def main(argv=None):
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(report(fig_a, fig_a["wall_s"], fig_a["rss_mb"], fig_b, counts, commit, args.cycles,
-                 args.comparator))
+                 args.comparator, args.switches))
     # The figures are printed either way; a run whose phases were not the plan's is no benchmark.
     try:
         for fig in figs:

@@ -7,6 +7,10 @@ bench-speed: a stand-in of the sensor front end's size, one {{ n_tot }}-cycle co
 * {{ counts.lvt }} pfet_01v8_lvt, {{ counts.nfet }} nfet_01v8), {{ counts.pnp }} pnp_05v5_W3p40L3p40, {{ counts.mim }} cap_mim_m3_1 units
 * (C_X {{ n_cx }}, C_PTAT {{ n_cptat }}, C_vBE {{ n_cvbe }}, dummies {{ n_cdummy }}, and the comparator's),
 * {{ counts.wire }} wiring capacitors.
+{% if switches == 'chosen' -%}
+* Switches: chosen, as the sharing network draws them (blocks/sensor/sharing_network.py, DEVICES),
+* with PRE_B, SHP_B and SHB_B on the plates B and dummies D6 and D8 on SHP_BN and SHB_BN.
+{% endif -%}
 * Idle devices: {% if n_idle %}{{ n_idle }} {{ idle_kind }}, every terminal on one supply, one instance each{% else %}none{% endif %}.
 * Rendered by blocks/sensor/benches/speed/run.py; units: V, s, um, F.
 
@@ -37,7 +41,7 @@ XC a b sky130_fd_pr__cap_mim_m3_1 W={{ mim_w_um }} L={{ mim_w_um }}
 * ---- the comparator's schematic and its devices ----
 {{ comparator_deck }}
 {% endif %}
-.subckt standin VDD VSS RST PRE SHP SHB AZ AZB LAT CMP
+.subckt standin VDD VSS RST PRE SHP SHB AZ AZB LAT CMP{% if switches == 'chosen' %} PRE_B SHP_B SHB_B SHP_BN SHB_BN{% endif %}
 * ---- reference: pfet_01v8 long channels in deep triode as the resistor ----
 {% for k in range(n_rchain) -%}
 XR{{ k }} {{ 'r%d' % (k + 1) if k + 1 < n_rchain else 'NG' }} VSS {{ 'r%d' % k if k > 0 else 'VDD' }} VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
@@ -78,6 +82,7 @@ XCB{{ k }} BA BB mim
 {% for k in range(n_cdummy) -%}
 XCD{{ k }} VSS VSS mim
 {% endfor %}
+{% if switches == 'drawn' -%}
 * ---- switches (thick oxide), gates on the block's ports ----
 * pre: plate A of C_PTAT and C_vBE to E1, plate B of C_PTAT to E2, of C_vBE to VSS
 XS1 PA PRE E1 VSS swi
@@ -97,7 +102,14 @@ XI3 RST RSTB VDD VSS inv
 XD5 VX SHPB VSS swd
 XD7 VX SHBB VSS swd
 XD9 VX RSTB VSS swd
-
+{% else -%}
+* ---- switches (thick oxide) and dummies as the sharing network draws them ----
+* PRE and PRE_B precharge the plates A and B, and SHP or SHB with SHP_B or SHB_B share them.
+* D6 and D8 sit on the plates B with drain and source on the plate.
+{% for name, (d, g, s, w, l) in chosen_switches.items() -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} VSS sky130_fd_pr__nfet_g5v0d10v5 W={{ w }} L={{ l }}
+{% endfor -%}
+{% endif %}
 {% if comparator == 'standin' -%}
 * ---- comparator: PMOS-input first stage, output-offset storage on C_OS,
 * ---- second stage autozeroed at its trip point, two inverters to CMP
@@ -177,9 +189,11 @@ CW24 PRE VSS 40f
 CW25 SHP VSS 25f
 CW26 SHB VSS 25f
 CW27 AZ VSS 15f
+{% if switches == 'drawn' -%}
 CW28 SHPB VSS 3f
 CW29 SHBB VSS 3f
 CW30 RSTB VSS 3f
+{% endif -%}
 CW31 AZB VSS 4f
 CW32 PRE PA 0.2f
 CW33 SHP VX 0.1f
@@ -189,7 +203,7 @@ CW35 VDD VSS 200f
 
 * ---- bench: supply, logic (event-driven), bridges ----
 Vdd VDD 0 {{ vdd_v }}
-xdut VDD 0 RST PRE SHP SHB AZ AZB LAT CMP standin
+xdut VDD 0 RST PRE SHP SHB AZ AZB LAT CMP{% if switches == 'chosen' %} PRE_B SHP_B SHB_B SHP_BN SHB_BN{% endif %} standin
 
 * master clock CLK = 8 f_CS in the event-driven part
 Vcnt cnt 0 0
@@ -201,8 +215,23 @@ aclkb clk clkb clkinv
 * phases (Verilog, Verilator through d_cosim)
 alog [clk clkb cmp_d] [{{ phase_nets | join(' ') }}] logic
 .model logic d_cosim simulation="{{ phases_so }}" delay={{ cosim_delay_s }}
+{% if switches == 'drawn' -%}
 adac [{{ phase_nets | join(' ') }}] [{{ phases | join(' ') }}] dac
 .model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
+{% else -%}
+* bridge the phases: the plate-A phases fall fast, the plate-B phases slowly from the same events
+adac [rst_d az_d azb_d lat_d] [RST AZ AZB LAT] dac
+.model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
+adaca [pre_d shp_d shb_d] [PRE SHP SHB] daca
+.model daca dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_fall_a_s }}
+adacb [pre_d shp_d shb_d] [PRE_B SHP_B SHB_B] dacb
+.model dacb dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_fall_b_s }}
+* SHP_BN and SHB_BN are VDD less SHP_B and SHB_B, so every edge is the exact mirror of the phase's.
+* A dac_bridge with out_low above out_high steps instead of ramping in ngspice 45, and an inverter
+* in the event-driven part would put the inverse's edges at least 1 ps later.
+ESHP_BN SHP_BN 0 VDD SHP_B 1
+ESHB_BN SHB_BN 0 VDD SHB_B 1
+{% endif -%}
 aadc [CMP] [cmp_d] adc
 .model adc adc_bridge in_low={{ vdd_v / 2 }} in_high={{ vdd_v / 2 }}
 

@@ -285,6 +285,31 @@ points, so the 2 ns fall is kept.
 The 1 pF probe shows that a stiffer E1 alone halves the first drawing's error but does not meet the
 line, so no capacitor was added to E1, which would also slow E1's settling.
 
+### Cost in simulation time
+
+bench-speed's stand-in of the front end can take the chosen switches (`--switches chosen`, see
+"bench-speed: how long one conversion takes", section "The chosen switches of the sharing
+network"). Over 100 cycles with the comparator's schematic and reltol 5e-4 (18 runs of each deck),
+the first drawing's deck took 176.1 accepted timepoints a cycle and 82.3 s of transient per 1000
+cycles (median), and the chosen deck 171.3 timepoints and 67.8 s. The new edges alone cost about
+18 timepoints a cycle (12 %, about 8 s a conversion), measured against a copy of the chosen deck
+with every fall at 5 ns. The chosen deck is faster overall because its switches are smaller and it
+has seven MOSFETs fewer.
+
+### What the study leaves open
+
+- Mismatch was not run on the network. The design cancels each plate A's turn-off charge with its
+  share switch's turn-on charge, so a threshold mismatch between the two moves the line. One w
+  0.42, l 0.5 um switch has a threshold sigma of 21 mV (30 samples of the kit's tt_mm section, a
+  scratch operating point at tt, 27 C). Half its channel charge then moves by 0.626 fF x 21 mV / 2 =
+  0.0066 fC, so S1 and S5 together give a sigma of about 0.08 count of line in SHP cycles, and 3
+  sigma (0.24 count) exceeds the extracted margin of 0.14 count. The conversion's n_error, which
+  will be run with mismatch samples, is the binding judge.
+- Every cycle of the bench starts from the operating point, not from where a previous cycle left
+  the plates.
+- The transient stops on too small a time step with a 1 ns plate-A fall at four of nine points, so
+  the logic must not make the plate-A edges much faster than 2 ns in simulation either.
+
 ### Which switch opens first
 
 A scratch run of the chosen design's ss, 0 C and ff, 60 C schematic runs at 5807388 gives the time,

@@ -667,13 +667,16 @@ def test_the_chosen_switches_take_their_own_phases(monkeypatch):
         assert not _line(text, re.escape(line)), line
     assert not re.search(r"\b(SHPB|SHBB|RSTB)\b", text)
 
-    # the plate-A phases fall over 2 ns, the plate-B phases over 15 ns from the same events
+    # the plate-A phases fall over 2 ns, the plate-B phases over 5 ns, 20 ns after them
     assert _line(text, r"adac \[rst_d az_d azb_d lat_d\] \[RST AZ AZB LAT\] dac")
     assert _line(text, r"\.model dac dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=5e-09")
     assert _line(text, r"adaca \[pre_d shp_d shb_d\] \[PRE SHP SHB\] daca")
     assert _line(text, r"\.model daca dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=2e-09")
-    assert _line(text, r"adacb \[pre_d shp_d shb_d\] \[PRE_B SHP_B SHB_B\] dacb")
-    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=1\.5e-08")
+    for phase in ("pre", "shp", "shb"):
+        assert _line(text, rf"alate\w {phase}_d {phase}_b_d late")
+    assert _line(text, r"\.model late d_buffer rise_delay=1e-12 fall_delay=2e-08")
+    assert _line(text, r"adacb \[pre_b_d shp_b_d shb_b_d\] \[PRE_B SHP_B SHB_B\] dacb")
+    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=5e-09 t_fall=5e-09")
     assert _line(text, r"ESHP_BN SHP_BN 0 VDD SHP_B 1")
     assert _line(text, r"ESHB_BN SHB_BN 0 VDD SHB_B 1")
 
@@ -729,7 +732,7 @@ def test_the_edge_time_sets_the_rises_of_the_chosen_phases(monkeypatch):
     text, _ = _switch_decks(t_edge_s=1e-08)["chosen"]
     assert _line(text, r"\.model dac dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=1e-08")
     assert _line(text, r"\.model daca dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=2e-09")
-    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=1\.5e-08")
+    assert _line(text, r"\.model dacb dac_bridge out_low=0 out_high=1\.8 t_rise=1e-08 t_fall=5e-09")
 
 
 def test_unknown_switches_fail(monkeypatch, capsys):

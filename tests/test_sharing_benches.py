@@ -183,6 +183,32 @@ def test_injection_counts_vx_charge_not_a_plate_coupled_to_it():
     assert inj.injection_fc(nodes, c_ff, v, "shp_p") == pytest.approx(0.0, abs=1e-9)
 
 
+def test_injection_coupling_between_the_capacitors_by_hand():
+    print("injection: the charge that BP-BV and AP-AV wiring bring to VX, against a hand formula")
+    # The good log's netlist (C_X 400 fF, C_PTAT 400, C_vBE 100) with 10 fF from BP to BV and 10 fF
+    # from AP to AV. In an SHB share BV steps by E1 = 0.6 V, the floating pair AP-BP follows it by
+    # about (0.6 + dy) / 2, and AP pushes charge into the island of VX and AV. Taking the pair as one
+    # node, the island moves by dy = 0.6 (C_V + c/2) / (C_X + C_V + c/2) = 0.6 x 105 / 505 V instead
+    # of 0.6 x 100 / 500 V, so VX gains 400 fF x 4.75 mV = 1.90 fC. C_PTAT's own 400 fF between AP and
+    # BP makes it 1.878 fC when the two plates are solved apart.
+    both = net_with("Cw12 E2 SHB 1.33049e-14", "Cw12 E2 SHB 1.33049e-14\nCx1 bp bv 10f\nCx2 ap av 10f")
+    # The log's v_X of +-1 mV before the cycle moves each sign by about 3 aF x 1 V, and the two
+    # signs' mean is the hand figure.
+    couples = inj.coupling(INJ, both)
+    mean = (couples["shb_p"] + couples["shb_n"]) / 2
+    assert mean == pytest.approx(1.8778, abs=1e-4) and mean == pytest.approx(1.90, rel=0.02)
+    assert abs(couples["shb_p"] - couples["shb_n"]) < 0.01
+
+    # check the SHP share: BP steps down by 60 mV, so the charge is negative and smaller
+    assert -0.5 < couples["shp_p_e2"] < 0
+
+    # check that either wire alone brings nothing: the other pair then floats on one capacitor
+    for one in ("Cx1 bp bv 10f", "Cx2 ap av 10f"):
+        alone = inj.coupling(INJ, net_with("Cw12 E2 SHB 1.33049e-14", "Cw12 E2 SHB 1.33049e-14\n" + one))
+        assert all(abs(q) < 1e-9 for q in alone.values()), one
+    assert all(q == 0 for q in inj.coupling(INJ, NET).values())
+
+
 def test_injection_good_log_hand_checked():
     print("injection: the six charges of the hand-made log and netlist")
     values, _, caps = inj.charges(INJ, NET)
@@ -217,7 +243,8 @@ def test_injection_main_prints_the_figures_and_the_worst_case(tmp_path):
         "q_shp_p_e2_fc = 0.0102", "q_shp_n_e2_fc = 0.0088", "q_inj_abs_fc = 0.0296", "# worst case: shb_n (+0.0296 fC)",
         "line_p_counts = -0.0108844", "# p: a = 8.503, b = 3.401 counts per fC (C_PTAT 400 fF, C_vBE 100 fF)",
         "line_n_counts = 0.17551", "# n: a = 8.503, b = 3.401 counts per fC (C_PTAT 400 fF, C_vBE 100 fF)",
-        "line_abs_counts = 0.17551"]
+        "line_abs_counts = 0.17551", "q_couple_shp_p_e2_fc = 0", "q_couple_shp_n_e2_fc = 0", "q_couple_shb_p_fc = 0",
+        "q_couple_shb_n_fc = 0", "line_couple_abs_counts = 0"]
 
 
 # v_X after of shb_n for a charge q: the design 0.7192 V + q / 400 fF

@@ -65,8 +65,8 @@ def test_the_chosen_variant_is_the_drawn_cell():
     for name, (d, g, s, w) in devices.items():
         nd, ng, ns, nw, _, _ = network.DEVICES[name]
         assert ({d, s}, g, w) == ({nd, ns}, ng, nw), name
-    assert {phases[p][2] for p in ("PRE", "SHP", "SHB")} == {2.0}
-    assert {phases[p][2] for p in ("PRE_B", "SHP_B", "SHB_B", "SHP_BN", "SHB_BN")} == {15.0}
+    assert {phases[p][1:3] for p in ("PRE", "SHP", "SHB")} == {(0.0, 2.0)}
+    assert {phases[p][1:3] for p in ("PRE_B", "SHP_B", "SHB_B", "SHP_BN", "SHB_BN")} == {(20.0, 5.0)}
 
 
 def test_a_deck_without_its_dut_or_network_fails():

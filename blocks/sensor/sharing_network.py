@@ -26,10 +26,10 @@ DEVICES = {
     "D6": ("BP", "SHP_BN", "BP", 0.42, 0.5, 1),
     "D8": ("BV", "SHB_BN", "BV", 0.42, 0.5, 1),
 }
-# Every plate B opens after its plate A, since its phase (PRE_B, SHP_B or SHB_B) falls over 15 ns
-# from the tick where the plate A's phase falls over 2 ns. D6 and D8, on the exact inverses of SHP_B
-# and SHB_B, take back the charge that S6 and S8 leave on their floating plates B. S7 at w 0.5 um
-# balances S3's turn-off charge on AV. The injection study in docs/sharing_network.md chose these.
+# Every plate B opens after its plate A, since its phase (PRE_B, SHP_B or SHB_B) falls 20 ns after
+# the plate A's phase, which falls over 2 ns. D6 and D8, on the exact inverses of SHP_B and SHB_B,
+# hold the floating plates B when S6 and S8 open. S7 at w 0.5 um balances S3's turn-off charge on
+# AV. The injection study in docs/sharing_network.md chose these.
 
 # the plate-A switches sit above the array, the plate-B switches below it, left to right
 TOP_ROW = ("S1", "S9", "S5", "S7", "S3")

@@ -333,6 +333,27 @@ def charges(text, netlist):
     return {case: injection_fc(nodes, c_ff, v, case) for case in CASES}, v, (c_ptat_ff, c_vbe_ff)
 
 
+# wiring between the two shared capacitors' plates
+CROSS = (frozenset(("AP", "AV")), frozenset(("AP", "BV")), frozenset(("BP", "AV")), frozenset(("BP", "BV")))
+
+
+def coupling(text, netlist):
+    """{case: fC}: the designed charge that the wiring between C_PTAT's and C_vBE's plates brings to VX.
+
+    A plate B that steps in a share moves the other capacitor's floating pair through this wiring,
+    and the pair moves the shared plate A. The charge is real, but recursion (2) with the nominal
+    capacitors does not know it, and a two-terminal capacitance of either group does not show it,
+    so it is reported apart: the model's designed charge with the wiring less that without it.
+    """
+    v = figures(text)
+    wires, units = capacitors(netlist)
+    unit = (v["c_unit_ff"], v["unit_w_um"], v["unit_l_um"])
+    nodes, c_ff, _, _ = capacitance(wires, units, *unit)
+    apart = [w for w in wires if frozenset(w[1:3]) not in CROSS]
+    nodes_apart, c_apart, _, _ = capacitance(apart, units, *unit)
+    return {case: cycle(nodes, c_ff, v, case)[2] - cycle(nodes_apart, c_apart, v, case)[2] for case in CASES}
+
+
 def worst(values):
     """(case, q) of the largest magnitude, the first in CASES on a tie."""
     case = max(CASES, key=lambda name: abs(values[name]))
@@ -371,6 +392,8 @@ def main(argv):
     try:
         values, v, (c_ptat_ff, c_vbe_ff) = charges(log.read_text(), netlist.read_text())
         lines = line_counts(values, v, c_ptat_ff, c_vbe_ff)
+        couples = coupling(log.read_text(), netlist.read_text())
+        couple_lines = line_counts(couples, v, c_ptat_ff, c_vbe_ff)
     except (OSError, LogError) as err:
         print(f"injection: {err}", file=sys.stderr)
         return 1
@@ -388,6 +411,11 @@ def main(argv):
         print(f"line_{sign}_counts = {counts:.6g}")
         print(f"# {sign}: a = {a:.4g}, b = {b:.4g} counts per fC (C_PTAT {c_ptat_ff:.5g} fF, C_vBE {c_vbe_ff:.5g} fF)")
     print(f"line_abs_counts = {max(abs(c) for c, _, _ in lines.values()):.6g}")
+
+    # print the charge of the wiring between the two capacitors, a line of its own
+    for case in ("shp_p_e2", "shp_n_e2", "shb_p", "shb_n"):
+        print(f"q_couple_{case}_fc = {couples[case]:.6g}")
+    print(f"line_couple_abs_counts = {max(abs(c) for c, _, _ in couple_lines.values()):.6g}")
     return 0
 
 

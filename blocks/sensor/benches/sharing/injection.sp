@@ -1,6 +1,6 @@
 * Injection of the sharing network over one cycle
 .param v0=1m sel_p=1 tie=1 ac_u=0
-.param tick=1.25u tcyc=10u tedge=5n t0=2.5u tfall_a=2n tfall_b=15n
+.param tick=1.25u tcyc=10u tedge=5n t0=2.5u tfall_a=2n tfall_b=5n delay_b=20n
 .param unit_w=6.92 unit_l=6.92
 .csparam t_before={t0} tick_s={tick} unit_w_um={unit_w} unit_l_um={unit_l}
 * Set gmin to 1e-15 S, because the default 1e-12 S across each drain junction on VX discharges the
@@ -30,17 +30,17 @@ XU CU 0 sky130_fd_pr__cap_mim_m3_1 W={unit_w} L={unit_l}
 
 * Phases of one cycle from t0: PRE ticks 1-3, SHP or SHB ticks 5-6, read two ticks later. Every
 * phase rises over tedge. The plate-A phases (PRE, SHP, SHB) fall over tfall_a, and the plate-B
-* phases (PRE_B, SHP_B, SHB_B) and their inverses over tfall_b from the same tick, so that every
-* plate B opens after its plate A.
+* phases (PRE_B, SHP_B, SHB_B) and their inverses delay_b later over tfall_b, so that every plate B
+* opens after its plate A.
 VRST RST 0 0
 VPRE PRE 0 PULSE(0 {vdd} {t0} {tedge} {tfall_a} {3*tick-tedge} {tcyc})
-VPRE_B PRE_B 0 PULSE(0 {vdd} {t0} {tedge} {tfall_b} {3*tick-tedge} {tcyc})
+VPRE_B PRE_B 0 PULSE(0 {vdd} {t0} {tedge} {tfall_b} {3*tick-tedge+delay_b} {tcyc})
 VSHP SHP 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tfall_a} {2*tick-tedge} {tcyc})
-VSHP_B SHP_B 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
-VSHP_BN SHP_BN 0 PULSE({vdd} {vdd-vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
+VSHP_B SHP_B 0 PULSE(0 {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge+delay_b} {tcyc})
+VSHP_BN SHP_BN 0 PULSE({vdd} {vdd-vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge+delay_b} {tcyc})
 VSHB SHB 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tfall_a} {2*tick-tedge} {tcyc})
-VSHB_B SHB_B 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
-VSHB_BN SHB_BN 0 PULSE({vdd} {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge} {tcyc})
+VSHB_B SHB_B 0 PULSE(0 {vdd*(1-sel_p)} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge+delay_b} {tcyc})
+VSHB_BN SHB_BN 0 PULSE({vdd} {vdd*sel_p} {t0+4*tick} {tedge} {tfall_b} {2*tick-tedge+delay_b} {tcyc})
 
 .control
 set num_threads=1

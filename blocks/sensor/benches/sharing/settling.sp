@@ -1,6 +1,6 @@
 * Settling of the sharing network against four times longer phases
 .param v0=0 sel_p=1 stretch=1
-.param tick=1.25u tcyc=10u tedge=5n t0=2.5u tfall_a=2n tfall_b=15n
+.param tick=1.25u tcyc=10u tedge=5n t0=2.5u tfall_a=2n tfall_b=5n delay_b=20n
 .csparam t_before={t0} tick_s={tick}
 .param t_pre={3*stretch*tick} t_share={t0+(3*stretch+1)*tick}
 * Set gmin to 1e-15 S, because the default 1e-12 S across each drain junction on VX discharges the
@@ -20,17 +20,17 @@ SINIT VX V0 init 0 sinit
 .model sinit sw vt=0.5 vh=0 ron=1k roff=1e18
 
 * Phases of one cycle from t0: PRE, a dead tick, SHP or SHB, two ticks to the end of the cycle.
-* PRE and the share last 3 and 2 ticks, times stretch. The plate-B phases fall over tfall_b from
-* the tick where the plate-A phases fall over tfall_a, as at the network's ports.
+* PRE and the share last 3 and 2 ticks, times stretch. The plate-A phases fall over tfall_a, and
+* the plate-B phases delay_b later over tfall_b, as at the network's ports.
 VRST RST 0 0
 VPRE PRE 0 PULSE(0 {vdd} {t0} {tedge} {tfall_a} {t_pre-tedge} {100*tcyc})
-VPRE_B PRE_B 0 PULSE(0 {vdd} {t0} {tedge} {tfall_b} {t_pre-tedge} {100*tcyc})
+VPRE_B PRE_B 0 PULSE(0 {vdd} {t0} {tedge} {tfall_b} {t_pre-tedge+delay_b} {100*tcyc})
 VSHP SHP 0 PULSE(0 {vdd*sel_p} {t_share} {tedge} {tfall_a} {2*stretch*tick-tedge} {100*tcyc})
-VSHP_B SHP_B 0 PULSE(0 {vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge} {100*tcyc})
-VSHP_BN SHP_BN 0 PULSE({vdd} {vdd-vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge} {100*tcyc})
+VSHP_B SHP_B 0 PULSE(0 {vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge+delay_b} {100*tcyc})
+VSHP_BN SHP_BN 0 PULSE({vdd} {vdd-vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge+delay_b} {100*tcyc})
 VSHB SHB 0 PULSE(0 {vdd*(1-sel_p)} {t_share} {tedge} {tfall_a} {2*stretch*tick-tedge} {100*tcyc})
-VSHB_B SHB_B 0 PULSE(0 {vdd*(1-sel_p)} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge} {100*tcyc})
-VSHB_BN SHB_BN 0 PULSE({vdd} {vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge} {100*tcyc})
+VSHB_B SHB_B 0 PULSE(0 {vdd*(1-sel_p)} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge+delay_b} {100*tcyc})
+VSHB_BN SHB_BN 0 PULSE({vdd} {vdd*sel_p} {t_share} {tedge} {tfall_b} {2*stretch*tick-tedge+delay_b} {100*tcyc})
 
 .control
 set num_threads=1

@@ -61,7 +61,8 @@ VDD_V = 1.8
 TSTEP_S = 1e-6          # print step; ngspice's largest step defaults to it
 T_EDGE_S = 5e-9         # rise and fall time of the logic-to-gate bridges
 T_FALL_A_S = 2e-9       # fall of PRE, SHP and SHB with --switches chosen
-T_FALL_B_S = 15e-9      # fall of PRE_B, SHP_B and SHB_B (and rise of their inverses) with --switches chosen
+T_FALL_B_S = 5e-9       # fall of PRE_B, SHP_B and SHB_B (and rise of their inverses) with --switches chosen
+T_DELAY_B_S = 20e-9     # their falls after those of PRE, SHP and SHB, a digital delay
 COSIM_DELAY_S = 1e-9    # d_cosim output delay (its default)
 CLKB_DELAY_S = 1e-9     # CLKB, the inverted clock, lags CLK by this
 CORNER = "tt"
@@ -227,6 +228,7 @@ def deck_params(phases_so, saves, options, tstep_s, n_tot=N_TOT, sets=(), t_edge
         idle_mos_w_um=IDLE_MOS_W_UM, idle_mos_l_um=IDLE_MOS_L_UM,
         idle_lvt_w_um=IDLE_LVT_W_UM, idle_lvt_l_um=IDLE_LVT_L_UM,
         switches=switches, chosen_switches=CHOSEN_SWITCHES, t_fall_a_s=T_FALL_A_S, t_fall_b_s=T_FALL_B_S,
+        t_delay_b_s=T_DELAY_B_S,
     )
 
 
@@ -811,7 +813,7 @@ def main(argv=None):
     ap.add_argument("--switches", choices=SWITCHES, default="drawn",
                     help="the sharing network's switches: the stand-in's own (the default), or the "
                          "network's chosen design with the plate-B phases PRE_B, SHP_B and SHB_B "
-                         f"falling over {T_FALL_B_S * 1e9:g} ns, PRE, SHP and SHB over "
+                         f"falling {T_DELAY_B_S * 1e9:g} ns after PRE, SHP and SHB, which fall over "
                          f"{T_FALL_A_S * 1e9:g} ns, and dummies D6 and D8 on the inverted plate-B share phases")
     ap.add_argument("--device-cost", action="store_true",
                     help="time the deck bare and with N_IDLE idle devices of each kind, "

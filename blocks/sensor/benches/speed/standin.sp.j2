@@ -219,12 +219,16 @@ alog [clk clkb cmp_d] [{{ phase_nets | join(' ') }}] logic
 adac [{{ phase_nets | join(' ') }}] [{{ phases | join(' ') }}] dac
 .model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
 {% else -%}
-* bridge the phases: the plate-A phases fall fast, the plate-B phases slowly from the same events
+* bridge the phases: the plate-A phases fall fast, the plate-B phases a digital delay later
 adac [rst_d az_d azb_d lat_d] [RST AZ AZB LAT] dac
 .model dac dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_edge_s }}
 adaca [pre_d shp_d shb_d] [PRE SHP SHB] daca
 .model daca dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_fall_a_s }}
-adacb [pre_d shp_d shb_d] [PRE_B SHP_B SHB_B] dacb
+alatep pre_d pre_b_d late
+alates shp_d shp_b_d late
+alateb shb_d shb_b_d late
+.model late d_buffer rise_delay=1e-12 fall_delay={{ t_delay_b_s }}
+adacb [pre_b_d shp_b_d shb_b_d] [PRE_B SHP_B SHB_B] dacb
 .model dacb dac_bridge out_low=0 out_high={{ vdd_v }} t_rise={{ t_edge_s }} t_fall={{ t_fall_b_s }}
 * SHP_BN and SHB_BN are VDD less SHP_B and SHB_B, so every edge is the exact mirror of the phase's.
 * A dac_bridge with out_low above out_high steps instead of ramping in ngspice 45, and an inverter

@@ -58,17 +58,18 @@ def share_b(delay=0.0, fall_a=5.0, fall_b=5.0):
     return variant({"S6": ("BP", "SHP_B", "E1", W), "S8": ("BV", "SHB_B", "E1", W)}, phases)
 
 
-def plate_b_slower(fall_a=5.0, fall_b=15.0, w7=W, w_b=W, dummy=0.0, pre_b=True):
+def plate_b_slower(fall_a=5.0, fall_b=15.0, w7=W, w_b=W, dummy=0.0, pre_b=True, pre_delay=0.0, sh_delay=0.0):
     """Every plate B on its own phase (S2 and S4 on PRE_B, S6 on SHP_B, S8 on SHB_B), falling over
-    fall_b ns from the tick where the plate-A phases fall over fall_a ns; S6 and S8 at w_b, and a
-    dummy of width `dummy` on each share's plate B, gated by the exact inverse (SHP_BN, SHB_BN)."""
+    fall_b ns from the tick where the plate-A phases fall over fall_a ns, or pre_delay and sh_delay
+    ns later (earlier if negative); S6 and S8 at w_b, and a dummy of width `dummy` on each share's
+    plate B, gated by the exact inverse (SHP_BN, SHB_BN)."""
     phases = {"PRE": ("PRE", 0.0, fall_a, False), "SHP": ("SHP", 0.0, fall_a, False),
-              "SHB": ("SHB", 0.0, fall_a, False), "SHP_B": ("SHP", 0.0, fall_b, False),
-              "SHB_B": ("SHB", 0.0, fall_b, False), "SHP_BN": ("SHP", 0.0, fall_b, True),
-              "SHB_BN": ("SHB", 0.0, fall_b, True)}
+              "SHB": ("SHB", 0.0, fall_a, False), "SHP_B": ("SHP", sh_delay, fall_b, False),
+              "SHB_B": ("SHB", sh_delay, fall_b, False), "SHP_BN": ("SHP", sh_delay, fall_b, True),
+              "SHB_BN": ("SHB", sh_delay, fall_b, True)}
     changes = {"S6": ("BP", "SHP_B", "E1", w_b), "S8": ("BV", "SHB_B", "E1", w_b), "S7": ("VX", "SHB", "AV", w7)}
     if pre_b:
-        phases["PRE_B"] = ("PRE", 0.0, fall_b, False)
+        phases["PRE_B"] = ("PRE", pre_delay, fall_b, False)
         changes.update(S2=("E2", "PRE_B", "BP", W), S4=("BV", "PRE_B", "VSS", W))
     dummies = dict(D6=("BP", "SHP_BN", dummy), D8=("BV", "SHB_BN", dummy)) if dummy else {}
     return variant(changes, phases, **dummies)
@@ -76,7 +77,8 @@ def plate_b_slower(fall_a=5.0, fall_b=15.0, w7=W, w_b=W, dummy=0.0, pre_b=True):
 
 # ten MIM units (1 pF) from E1 to VSS: how much E1's own kicks matter
 E1_CAP = tuple(f"XCE1_{k} E1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92" for k in range(10))
-CHOSEN = dict(fall_a=2.0, fall_b=15.0, w7=0.5, w_b=0.84, dummy=0.42)
+SLOW = dict(fall_a=2.0, fall_b=15.0, w7=0.5, w_b=0.84, dummy=0.42)
+CHOSEN = dict(fall_a=2.0, fall_b=5.0, w7=0.5, w_b=0.84, dummy=0.42, pre_delay=20.0, sh_delay=20.0)
 
 VARIANTS = {
     # the plan's rows (architecture 3.4)
@@ -97,18 +99,27 @@ VARIANTS = {
     "plate_b_slower": plate_b_slower(),
     "plate_b_slower_s7": plate_b_slower(w7=0.6),
     "plate_b_slower_s7_d68": plate_b_slower(w7=0.6, w_b=0.84, dummy=0.42),
-    # attempt 3, the chosen design: plate A falls over 2 ns
+    # attempt 3: the plate-A phases fall over 2 ns, S7 at 0.5 um
+    "slow_fall": plate_b_slower(**SLOW),
+    "slow_fall_no_dummies": plate_b_slower(**{**SLOW, "dummy": 0.0}),
+    "slow_fall_pre_b_on_pre": plate_b_slower(**SLOW, pre_b=False),
+    "slow_fall_plate_b_2ns": plate_b_slower(**{**SLOW, "fall_b": 2.0}),
+    "slow_fall_plate_b_10ns": plate_b_slower(**{**SLOW, "fall_b": 10.0}),
+    "slow_fall_plate_b_20ns": plate_b_slower(**{**SLOW, "fall_b": 20.0}),
+    "slow_fall_plate_a_1ns": plate_b_slower(**{**SLOW, "fall_a": 1.0}),
+    "slow_fall_plate_a_3ns": plate_b_slower(**{**SLOW, "fall_a": 3.0}),
+    "slow_fall_s7_0.48": plate_b_slower(**{**SLOW, "w7": 0.48}),
+    "slow_fall_s7_0.52": plate_b_slower(**{**SLOW, "w7": 0.52}),
+    # the review's skew: a plate-B fall that starts 1 ns before its plate A's
+    "slow_fall_pre_b_1ns_early": plate_b_slower(**SLOW, pre_delay=-1.0),
+    "slow_fall_share_b_1ns_early": plate_b_slower(**SLOW, sh_delay=-1.0),
+    # the chosen design: the plate-B phases fall 20 ns after the plate-A phases, over 5 ns
     "chosen": plate_b_slower(**CHOSEN),
-    # neighbours of the chosen design
-    "chosen_no_dummies": plate_b_slower(**{**CHOSEN, "dummy": 0.0}),
-    "chosen_pre_b_on_pre": plate_b_slower(**CHOSEN, pre_b=False),
-    "chosen_plate_b_2ns": plate_b_slower(**{**CHOSEN, "fall_b": 2.0}),
-    "chosen_plate_b_10ns": plate_b_slower(**{**CHOSEN, "fall_b": 10.0}),
-    "chosen_plate_b_20ns": plate_b_slower(**{**CHOSEN, "fall_b": 20.0}),
-    "chosen_plate_a_1ns": plate_b_slower(**{**CHOSEN, "fall_a": 1.0}),
+    "chosen_delay_15ns": plate_b_slower(**{**CHOSEN, "pre_delay": 15.0, "sh_delay": 15.0}),
+    "chosen_delay_3ns": plate_b_slower(**{**CHOSEN, "pre_delay": 3.0, "sh_delay": 3.0}),
+    "chosen_plate_b_15ns": plate_b_slower(**{**CHOSEN, "fall_b": 15.0}),
     "chosen_plate_a_3ns": plate_b_slower(**{**CHOSEN, "fall_a": 3.0}),
-    "chosen_s7_0.48": plate_b_slower(**{**CHOSEN, "w7": 0.48}),
-    "chosen_s7_0.52": plate_b_slower(**{**CHOSEN, "w7": 0.52}),
+    "chosen_no_dummies": plate_b_slower(**{**CHOSEN, "dummy": 0.0}),
     # probe
     "drawn_e1_1pf": variant(extra_lines=E1_CAP),
 }

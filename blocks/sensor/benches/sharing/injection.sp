@@ -6,7 +6,11 @@
 * Set gmin to 1e-15 S, because the default 1e-12 S across each drain junction on VX discharges the
 * floating VX by about 0.025 fC a cycle. At 1e-18 S one injection run of a sizing variant stopped
 * on too small a time step (ss, 60 C).
-.options reltol=1e-6 abstol=1e-13 vntol=1e-9 chgtol=1e-18 gmin=1e-15
+* Hold the charge tolerance at 1e-16 C (not 1e-18), because at the corners of the phases' edges the
+* transient stopped on too small a time step at a pnp's inner collector node (extracted, ss, 0 C and
+* ff, 60 C). With 1e-18 C and the trapezoidal rule damped (xmu 0.45) every point ran too, and the two
+* settings agree within 0.01 count of the line at all 18 points.
+.options reltol=1e-6 abstol=1e-13 vntol=1e-9 chgtol=1e-16 gmin=1e-15
 
 * bias and reference node from the sensing core
 Vdd VDD 0 {vdd}

@@ -2,8 +2,9 @@ Review table of sharebal
 ========================
 
 This page is the project's one review table. It has a row for every finding of
-the plan's design review (R-1 to R-28, in three rounds) and for each of the four
-cases of the second review of the plan (S-1 to S-4, as the plan tags them).
+the plan's design review (R-1 to R-28, in three rounds), for each of the four
+cases of the second review of the plan (S-1 to S-4, as the plan tags them), and
+for each finding of the review of the injection study's choice (V-1 and V-2).
 Each row gives the finding, its failing case in brief, its severity, the fix or
 the reason for none, and what in this project covers it. You can find each failing
 case in full in the plan's design review, and the four cases of the second
@@ -513,6 +514,67 @@ Design review of the plan, third round
        the capacitors and their switches", section "Injection study"). The
        conversion's n_error, the binding judge, is open
        (``brief:bench/conversion``).
+
+Review of the injection study's choice
+--------------------------------------
+
+The injection study changed the architecture (plate-B phases of their own and dummies on the
+plates B), so a reviewer who read only the specification, the plan and the sharing network's guide
+(at 29603cd) worked the charge on each node through one SHP and one SHB cycle at ss, 0 C and
+ff, 60 C, with decks of its own, and reported these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 15 22 8 22 26
+
+   * - Finding
+     - In brief
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V-1
+     - The wiring between C_PTAT's and C_vBE's plates brings charge to VX that the bench counted
+       as designed.
+     - In an SHB share BV steps by E1, moves the floating pair AP-BP through the BP-BV wiring
+       (7.54 fF), and AP pushes charge into the island of VX and AV through AP-AV (0.99 fF). The
+       bench's linear model holds that wiring, so the charge was subtracted as designed, while
+       recursion (2) with the nominal capacitors does not know it, and the ratio line's bench
+       (a two-terminal capacitance of each group) cannot see it. The reviewer's deck, with no
+       plate-B capacitance to fixed nodes, gave 0.29 fC a cycle at ss, 0 C.
+     - serious
+     - The post script prints this charge apart (q_couple_<case>_fc and line_couple_abs_counts,
+       the designed charge with the wiring between the two capacitors less that without it). On
+       the extracted netlist it is -0.01 fC in SHP and +0.035 to +0.045 fC in SHB cycles, 0.07 to
+       0.10 count. It belongs to the ratio line of the error budget (0.1 %, 0.2 count), which
+       with the MiM ratio error (about 0.14 count) it then exceeds. The reviewer's layout remedy,
+       BP-BV below about 1 fF, needs the array itself changed (BP-BV is 7.05 fF in sensor_caps
+       alone), which was not done.
+     - ``tests/test_sharing_benches.py`` checks the figure against a hand formula. Not met:
+       ``brief:bench/ratio_coupling`` in ``signoff/pending``.
+   * - V-2
+     - The edge order rested on less than 1 ns of alignment between the plate-A and plate-B falls.
+     - With the plate-B phases falling over 15 ns from the same tick, each plate B opened only
+       0.75 ns after its plate A at ss, 0 C. In the study's own bench a plate-B fall that starts
+       1 ns early moves the line to +1.17 count (PRE_B) and to -0.53 count (SHP_B and SHB_B). A
+       datasheet that gives fall times only does not hold a logic or a gate shifter to that.
+     - lesser
+     - The plate-B phases fall 20 ns after the plate-A phases (the plan's digital delay t_d), over
+       5 ns. The line is then the same within 0.01 count for a delay of 3 to 20 ns and a plate-B
+       fall of 5 or 15 ns, and the guide states the delay as the requirement at the ports.
+     - The row sharing_injection (the benches now have the delay), and the study's rows
+       slow_fall_pre_b_1ns_early, slow_fall_share_b_1ns_early, chosen_delay_3ns and
+       chosen_delay_15ns (``python3 blocks/sensor/benches/studies/switches.py``).
+
+The reviewer found no fault in the non-overlap of the switches that share a node, in the plates A
+left floating while VX floats (at 0.37 V or more at both corners), in the offset that a floating
+AP puts on v_X at the decision (up to 88 uV after SHB cycles, when v_X is above 1.5 mV), in the
+device counts, the ports or the line's weights. It noted that the dummies D6 and D8 work by
+holding their plates B up, so that the plates A stay above VSS and S5 and S7 do not leak from VX,
+which the guide now says, and that the inverted phases' rise of 5 ns against the table's fall
+times read as a contradiction, which the table no longer has. Its deck read -0.31 count at ff,
+60 C against the project's -0.14 count on the schematic, with E1 loaded differently (one pnp
+unit each for E1 and E2). It was not reconciled.
 
 Second review of the plan
 -------------------------

@@ -375,7 +375,7 @@ What each cut did:
 | dummies | three of W 1 um on VX, on SHP, SHB and RST inverted by three inverters | D6 on PB and D8 on BB, W 0.42 um, L 0.5 um, on SHP_BN and SHB_BN |
 | gates of the plate-B switches | PRE, SHP and SHB | PRE_B (S2, S4), SHP_B (S6) and SHB_B (S8) |
 | fall of PRE, SHP and SHB | 5 ns | 2 ns |
-| fall of PRE_B, SHP_B and SHB_B | | 15 ns, from the same event as PRE, SHP or SHB |
+| fall of PRE_B, SHP_B and SHB_B | | 5 ns, 20 ns after PRE, SHP or SHB (a d_buffer's fall_delay) |
 | MOSFETs with `--comparator standin`, `real` | 59, 57 | 52, 50 |
 
 Every phase rises over the bridge edge time (5 ns, `--t-edge-ns`), and RST, AZ, AZB and LAT keep
@@ -383,45 +383,48 @@ it for their falls too. The plate-B phases are bridged from the same event nets 
 SHB, so `phases.v` and the phase check are the same for both decks. SHP_BN and SHB_BN are VDD less
 SHP_B and SHB_B (two E sources), so each of their edges mirrors the phase's exactly.
 
-The figures below use the headline's comparator and tolerance over 100 cycles. The decks were made
-at commit 5807388 with `run.py` and `standin.sp.j2` uncommitted (the bench printed
-`5807388-dirty`) by
+The chosen deck first had the plate-B phases falling over 15 ns from the same event as the
+plate-A phases, and the figures of that first version are given below it. The review of the
+sharing network's choice then moved the plate-B falls 20 ns later (docs/sharing_network.md,
+"Injection study"), which is the deck `--switches chosen` renders now.
 
-    python3 blocks/sensor/benches/speed/run.py --cycles 100 --comparator real --options reltol=5e-4 --switches drawn --tag c100-real-reltol5e-4-drawn
-    python3 blocks/sensor/benches/speed/run.py --cycles 100 --comparator real --options reltol=5e-4 --switches chosen --tag c100-real-reltol5e-4-chosen
+The figures use the headline's comparator and tolerance over 100 cycles. The present decks are
+from commit 44016b7, by
 
-Both exited 0 with 0 phase edges off the grid and 70/30 shares. Commit afe8f35, which followed,
-changed neither the bench nor the network's devices. The bench now renders the same decks, except
-for two comment lines of the chosen deck that were reworded after the runs.
-Each deck was then run as `ngspice -b standin.sp` in its build folder, the two decks in turn, in
-two series of ten runs each. The first run of each deck in a series was not counted, which leaves
-18 runs a deck. The transient is ngspice's elapsed time across `tran` scaled to 1000 cycles, and
-the figure with the model load adds the elapsed time up to the loaded circuit. To separate the new
-edges from the rest of the netlist, a hand copy of the chosen deck with every fall at 5 ns
-(`sed 's/t_fall=2e-09$/t_fall=5e-09/; s/t_fall=1.5e-08$/t_fall=5e-09/'`, in
-`build/bench-speed/c100-real-reltol5e-4-chosen-falls5/`) was run the same way, ten times in turn
-with the chosen deck. It also had 0 phase edges off the grid and 70/30 shares.
+    python3 blocks/sensor/benches/speed/run.py --cycles 100 --comparator real --options reltol=5e-4 --switches drawn --tag c100-cost-drawn-K
+    python3 blocks/sensor/benches/speed/run.py --cycles 100 --comparator real --options reltol=5e-4 --switches chosen --tag c100-cost-chosen-K
+
+five times each (K = 1 to 5), the two decks of each K at once. Every run had 0 phase edges off the
+grid and 70/30 shares. The bench reports the transient as ngspice's elapsed time across `tran`
+scaled to 1000 cycles, and the figure with the model load adds the time up to the loaded circuit.
+
+| deck | timepoints a cycle (accepted, rejected) | transient s per 1000 cycles (least, median, greatest) | with the model load s per 1000 cycles (least, median, greatest) |
+|---|---|---|---|
+| `--switches drawn` (5 runs) | 176.07, 44.50 | 72.9, 73.1, 76.7 | 76.1, 78.8, 90.0 |
+| `--switches chosen`, plate B 20 ns later (5 runs) | 193.57, 42.35 | 64.7, 66.1, 70.3 | 67.7, 69.4, 84.4 |
+
+The first version of the chosen deck (plate-B falls over 15 ns from the same event) was measured
+at 5807388 with `run.py` and `standin.sp.j2` uncommitted (the bench printed `5807388-dirty`), by
+the same commands with the tags c100-real-reltol5e-4-drawn and c100-real-reltol5e-4-chosen. Each
+deck was then run as `ngspice -b standin.sp` in its build folder, the two decks in turn, in two
+series of ten runs each, the first run of each deck in a series not counted. A hand copy of that
+deck with every fall at 5 ns (`sed 's/t_fall=2e-09$/t_fall=5e-09/; s/t_fall=1.5e-08$/t_fall=5e-09/'`)
+was run the same way with it, ten times in turn.
 
 | deck | timepoints a cycle (accepted, rejected) | transient s per 1000 cycles (least, median, greatest) | with the model load s per 1000 cycles (least, median, greatest) |
 |---|---|---|---|
 | `--switches drawn` (18 runs) | 176.07, 44.50 | 76.0, 82.3, 99.9 | 80.3, 86.6, 104.9 |
-| `--switches chosen` (18 runs) | 171.33, 42.34 | 63.0, 67.8, 91.5 | 67.0, 71.8, 95.4 |
+| chosen, plate B over 15 ns from the same event (18 runs) | 171.33, 42.34 | 63.0, 67.8, 91.5 | 67.0, 71.8, 95.4 |
 | chosen, every fall 5 ns (9 runs) | 153.18, 34.75 | 57.1, 59.6, 61.4 | 61.1, 64.0, 66.1 |
 
-Every run of a deck took the same timepoints. Pair by pair, the chosen deck's transient was 0.82
-of the drawn deck's (median, 0.67 to 1.07). In the series with the 5 ns falls the chosen deck's
-median was 67.1 s. The machine has 8 cores, other ngspice jobs ran beside these runs at times,
-and the one-minute load average, read between the series, was 0.4 to 8.4. One ngspice process of
-this measurement ran at a time. One bench run of 1000 cycles of each deck (without `--cycles`, the
-two at once) agrees. The drawn deck took 175.28 accepted and 44.83 rejected timepoints a cycle, 79.30 s of transient and
-82.54 s with the load (703/297 shares). The chosen deck took 171.87 and 42.18 timepoints a cycle,
-65.91 s and 71.82 s (705/295 shares).
+Every run of a deck took the same timepoints. The machine has 8 cores, and other ngspice jobs ran
+beside these runs at times.
 
-**With the chosen switches a conversion takes about 15 s less than with the stand-in's own
-(median transient 67.8 s against 82.3 s). With every fall at 5 ns the chosen netlist takes 153.18
-timepoints a cycle and 59.6 s, so the new edges themselves cost 18 timepoints a cycle (12 %) and
-about 7.5 s a conversion. Its smaller switches and seven fewer MOSFETs more than pay for the
-edges.**
+**With the chosen switches a conversion takes about 7 s less than with the stand-in's own (median
+transient 66.1 s against 73.1 s). Against the same netlist with every fall at 5 ns, the 2 ns
+plate-A falls and the 20 ns delay cost about 40 timepoints a cycle (26 %), and the delayed falls
+about 22 timepoints a cycle more than the slower falls from the same event. The smaller switches
+and seven fewer MOSFETs pay for the edges.**
 
 ## The cost of an idle device
 

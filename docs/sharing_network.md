@@ -181,8 +181,12 @@ error budget (0.1 %, 0.2 count). The MiM ratio error takes most of that already:
 is off by 0.05 to 0.07 % (docs/cap_array.md, "Ratio error"), which is 0.07 % x q_p / (q_p + q_b)
 x N_PTAT = 0.0007 x 0.28 x 720, about 0.14 count. Together they are about 0.22 to 0.24 count, so
 the ratio line is not met, and `brief:bench/ratio_coupling` lists it. Most of the coupling is
-BP-BV, 7.05 fF in sensor_caps alone between the units of C_PTAT and C_vBE, so its remedy is in the
-array.
+BP-BV, 7.05 fF in sensor_caps alone, where C_vBE's unit has a unit of C_PTAT on each side, so its
+remedy is in the array. Two scratch edits of sensor_caps' pattern (not committed) tried to put
+C_X units between the two groups. With C_PTAT's cross widened to two pitches, a C_X unit between
+C_vBE and C_PTAT was cut off from its bus by the tracks, which cap_array refuses. With C_PTAT in a
+row (columns 5, 7, 11 and 13 round C_vBE at 9), the tracks leave the plate bars' span of 44 to 92
+um, which would bring back the longer bars and their couplings.
 
 Runs outside the specification's corners follow, on the extracted netlist. The first two are
 scratch edits of the ss, 0 C and ff, 60 C runs' decks at 44016b7 with the kit's passive corner files

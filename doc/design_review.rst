@@ -431,8 +431,8 @@ Design review of the plan, third round
        first was measured at +2.58 to +2.75 counts, and the proposed fix was
        measured and failed (R-28).
      - The sharing network opens every plate B after its plate A, at the end
-       of the precharge and of the share (PRE_B, SHP_B and SHB_B fall over 15
-       ns from the tick where PRE, SHP and SHB fall over 2 ns). The study's
+       of the precharge and of the share (PRE_B, SHP_B and SHB_B fall 20 ns
+       after PRE, SHP and SHB, which fall over 2 ns). The study's
        rows plate_b_first and plate_b_first_d2_d4 (``python3
        blocks/sensor/benches/studies/switches.py``) keep the measured cases,
        and the row sharing_injection judges the chosen design.

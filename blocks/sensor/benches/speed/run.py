@@ -74,22 +74,21 @@ PHASES_VCD = "phases.vcd"
 
 COMPARATORS = ("standin", "real", "none")
 SWITCHES = ("drawn", "chosen")
-# the sharing network's DEVICES (blocks/sensor/sharing_network.py) on the stand-in's nets:
-# name: (drain, gate, source, w_um, l_um), every body on VSS
-CHOSEN_SWITCHES = {
-    "S1": ("E1", "PRE", "PA", 0.42, 0.5),
-    "S2": ("E2", "PRE_B", "PB", 0.42, 0.5),
-    "S3": ("E1", "PRE", "BA", 0.42, 0.5),
-    "S4": ("BB", "PRE_B", "VSS", 0.42, 0.5),
-    "S5": ("VX", "SHP", "PA", 0.42, 0.5),
-    "S6": ("PB", "SHP_B", "E1", 0.84, 0.5),
-    "S7": ("VX", "SHB", "BA", 0.5, 0.5),
-    "S8": ("BB", "SHB_B", "E1", 0.84, 0.5),
-    "S9": ("VX", "RST", "E1", 0.42, 0.5),
-    "D6": ("PB", "SHP_BN", "PB", 0.42, 0.5),
-    "D8": ("BB", "SHB_BN", "BB", 0.42, 0.5),
-}
 STANDIN_NETS = {"AP": "PA", "BP": "PB", "AV": "BA", "BV": "BB"}   # the network's plates as the stand-in names them
+
+
+def chosen_switches():
+    """The sharing network's switches and dummies {name: (d, g, s, w, l)}, its plates renamed to the
+    stand-in's nets, read from the network's build case."""
+    spec = importlib.util.spec_from_file_location("bench_speed_sharing", ROOT / "blocks" / "sensor" / "sharing_network.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    net = lambda n: STANDIN_NETS.get(n, n)
+    fingered = [key for key, device in module.DEVICES.items() if device[5] != 1]
+    if fingered:
+        raise BenchError(f"the stand-in draws one finger a device, but {', '.join(fingered)} have more")
+    return {key: (net(d), g, net(s), w, l) for key, (d, g, s, w, l, nf) in module.DEVICES.items()}
+
 SIGN_WIDTH_V = 1e-3     # v_X over which the ideal sign of "none" turns (tanh), V
 COMPARATOR_PY = ROOT / "blocks" / "sensor" / "comparator.py"
 COMPARATOR_PORTS = ("VDD", "VSS", "VX", "E1", "PB", "AZ", "AZB", "LAT", "CMP")
@@ -131,6 +130,9 @@ COST_PROCESSES = 3      # ngspice processes at once
 
 class BenchError(Exception):
     """ngspice failed, or a figure could not be read from its log."""
+
+
+CHOSEN_SWITCHES = chosen_switches()
 
 
 # ---------------------------------------------------------------- netlist

@@ -19,12 +19,16 @@ LAT, and the comparator adds no edge instant to the cycle. Build it with
 | E1 | input | 0.53 to 0.66 V | the reference node (Q1's emitter) |
 | PB | input | about VDD - 1.1 V | gate of ptat_core's output mirror (port PB of ptat_core) |
 | AZ | input | 1.8 V logic | high in ticks 1 to 3: input on E1, both stages autozeroed |
-| AZB | input | 1.8 V logic | the inverse of AZ: input on VX |
+| AZB | input | 1.8 V logic | the exact inverse of AZ, switching at the same instants: input on VX |
 | LAT | input | 1.8 V logic | high from the start of tick 7 to the start of tick 1 |
-| CMP | output | 0 V or VDD - VT | high when v_X > 0; valid from 0.1 us after LAT rises until LAT next rises |
+| CMP | output | 0 V or VDD - VT while LAT is high | high when v_X > 0; valid from 0.1 us after LAT rises until LAT next rises |
 
 AZ, AZB and LAT are driven by the sensor's phase logic. They move only at the edge instants that the
-cycle already has (ticks 1, 4 and 7). CMP is read at the decision edge, the start of tick 0.
+cycle already has (ticks 1, 4 and 7). The input switches leave charge on VX that depends on the
+order of AZ's and AZB's edges. AZB made from AZ by one inverter, one gate delay late, fails the row
+recursion_match at ff, 60 C. That case was run on the front end assembled from the three extracted
+cells, outside the project's benches, because the conversion bench is not built yet. CMP is read
+at the decision edge, the start of tick 0.
 
 ## Circuit
 
@@ -149,10 +153,10 @@ measure the charge per cycle q. The bench splits it as q = q0 - c_in v_X + q_kic
 | ss | -1.1e-5 | 4.90 | -0.0220 |
 | ff | -1.3e-5 | 4.69 | -0.0224 |
 
-The allowances are 0.015 fC a decision and 20 fF. The input switches are driven by AZ and AZB,
-which are exact inverses, so the switches' charge cancels between the two. q0 is the charge of
-the whole node per cycle, the open share switch and C_PTAT included. At 86 fC per 1000 counts it
-moves N_PTAT by 0.26 count.
+The allowances are 0.015 fC a decision and 20 fF. In this bench AZ and AZB are ideal exact
+inverses, so the switches' charge cancels between the two. q0 is the charge of the whole node per
+cycle, the open share switch and C_PTAT included. At 86 fC per 1000 counts it moves N_PTAT by 0.26
+count.
 
 Most of q0 comes from the simulator and not from the circuit. The bench sets no gmin, and ngspice
 then puts its default of 1e-12 S in parallel with every pn junction. The junctions that VX sees
@@ -220,8 +224,10 @@ corners to 90 to 242 uV, so it was not kept.
 
 ## Limits
 
-- CMP is a held node while LAT is low. Place the gate that reads it close to the cell and read
-  it at the decision edge.
+- CMP is a held node while LAT is low. When LAT falls, H's charge takes a held low below VSS and
+  a held high down, the further the less CMP is loaded, so a single small gate that reads it has
+  more than VDD across its input until LAT next rises. Place the gate that reads it close to the
+  cell and read it at the decision edge.
 - CMP's high level is VDD - VT of the latch switch, 1.0 V at ss, 0 C and 1.62 V.
 - The second stage has static gain, not a regenerative pair. An input within about 5 uV of the
   threshold leaves CMP between 0.3 V and 1.1 V at the decision edge (tt, 27 C, the offset bench's
